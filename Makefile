@@ -10,9 +10,11 @@ PYTHON ?= python3
 LEAVES := txpa_inbuf txpa_div3 txpa_shsmux txpa_driver txpa_capbank
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist synthesis smoke pytest demo signoff test clean cputime results
+.PHONY: all netlist synthesis smoke pytest demo signoff test clean cputime results crossed
 
-all: netlist synthesis
+all: netlist synthesis layout
+
+include layout/layout.mk
 
 # Leaf netlists from the schematics
 # xschem runs one after another, because runs that start together can exit
@@ -72,6 +74,10 @@ clean:
 # CPU time of every bench at tt and ss_hot, recorded
 cputime: all
 	$(PYTHON) tools/cputime.py --corners tt,ss_hot --output doc/cputime.csv
+
+# Block benches at the crossed corners, recorded
+crossed: all
+	$(PYTHON) tools/crossed.py --config bench/crossed.toml --output doc/crossed_corners.csv
 
 # README results from the last signoff run
 results:

@@ -3,20 +3,23 @@
 .include design/txpa_array.spice
 .include design/txpa_core.spice
 .include bench/combiner.spice
+.include bench/package.spice
 .options klu
 
-* Supply through 0.1 ohm
+* Supply through the package
 vsup vsrc 0 {vdd}
-rsup vsrc vdd 0.1
+xpkg vsrc vdd vss txpa_package
 
 .include bench/carrier.spice
 
 * Sequencer outputs in its order, as standard-cell drives
-* awake is high from the operating point, so the buffer starts biased.
+* awake is high from the operating point, so the buffer starts biased. The
+* divider retimes drv_en onto each bank's phase, so the banks start 3 to 7 ns
+* after drv_en.
 vawake awake_s 0 {vdd}
 vdiv div_s 0 pulse(0 {vdd} 10n 100p 100p 1 2)
-vret ret_s 0 pulse(0 {vdd} 12n 100p 100p 1 2)
-vdrv drv_s 0 pulse(0 {vdd} 14n 100p 100p 1 2)
+vret ret_s 0 pulse(0 {vdd} 11n 100p 100p 1 2)
+vdrv drv_s 0 pulse(0 {vdd} 11.5n 100p 100p 1 2)
 rawake awake_s awake 300
 rdiv div_s div_rst_n 300
 rret ret_s ret_rst_n 300
@@ -33,6 +36,6 @@ vsel5 sel5 0 {s5*vdd}
 vsel6 sel6 0 {s6*vdd}
 vsel7 sel7 0 {s7*vdd}
 
-xcore vdd 0 rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
+xcore vdd vss rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 txpa_core
 xcomb txo0 txo1 txo2 out 0 txpa_combiner

@@ -5,8 +5,9 @@ set num_threads=1
 run
 * Check the clocks before div_rst_n
 * The divider is released at 10 ns only if clk and clkb already have 45 to 55% duty.
-let clk_high = v(xcore.clk) gt v(vsrc)/2
-let clkb_high = v(xcore.clkb) gt v(vsrc)/2
+let vmid = (v(vdd) + v(vss))/2
+let clk_high = v(xcore.clk) gt vmid
+let clkb_high = v(xcore.clkb) gt vmid
 meas tran clk_duty avg clk_high from=5n to=9.371584n
 meas tran clkb_duty avg clkb_high from=5n to=9.371584n
 let clk_duty_pct = 100*clk_duty
@@ -21,6 +22,8 @@ end
 let vload = v(out)
 let isupply = -i(vsup)
 let vsupply = v(vsrc)
+let vddm = v(vdd)
+let vssm = v(vss)
 let d0_0 = v(xcore.d0_0)
 let d0_1 = v(xcore.d0_1)
 let d0_2 = v(xcore.d0_2)
@@ -35,5 +38,5 @@ let d2_2 = v(xcore.d2_2)
 let d2_3 = v(xcore.d2_3)
 set wr_singlescale
 set wr_vecnames
-wrdata tones.dat vload isupply vsupply d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
+wrdata tones.dat vload isupply vsupply vddm vssm d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
 .endc

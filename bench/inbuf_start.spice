@@ -18,9 +18,9 @@ vsupl vddl 0 {vdd}
 vawake aw 0 PWL(0 0 {tawake} 0 {tawake+100p} {vdd})
 rawake aw awake 50
 
-* divider running, fc on
+* divider running, fc and drivers on
 xbuf vdd 0 rf_inp rf_inn awake clk clkb txpa_inbuf
-xdiv vddd 0 clk clkb awake vddd vddd vddd fc ph0 ph1 ph2 txpa_div3
+xdiv vddd 0 clk clkb awake vddd vddd vddd vddd fc ph0 ph1 ph2 en0 en1 en2 txpa_div3
 
 * clock wire and mux loads
 cwclk clk 0 20f
@@ -29,10 +29,16 @@ xlp0 vddl 0 ph0 lo0 inv_load wn=4 wp=8
 xlp1 vddl 0 ph1 lo1 inv_load wn=4 wp=8
 xlp2 vddl 0 ph2 lo2 inv_load wn=4 wp=8
 xlfc vddl 0 fc lof inv_load wn=12 wp=24
+xle0 vddl 0 en0 loe0 inv_load wn=8 wp=6
+xle1 vddl 0 en1 loe1 inv_load wn=8 wp=6
+xle2 vddl 0 en2 loe2 inv_load wn=8 wp=6
 cwp0 ph0 0 20f
 cwp1 ph1 0 20f
 cwp2 ph2 0 20f
 cwfc fc 0 30f
+cwe0 en0 0 20f
+cwe1 en1 0 20f
+cwe2 en2 0 20f
 
 .subckt inv_load vdd vss in out wn=1 wp=2
 xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -42,7 +48,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp
 .control
 set num_threads=1
 save v(vdd) v(clk) v(clkb) v(awake) v(ph0) v(fc) i(vsup) i(vsupd)
-tran 5p 60n
+tran 10p 60n
 
 * find awake edge
 let vs = v(vdd)[0]

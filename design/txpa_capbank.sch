@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/txpa_capbank.py; edit the device list there and rerun it.} -300 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -300 100 0 0 {name=p1 lab=txo}
 C {iopin.sym} -300 140 0 0 {name=p2 lab=bot0}
 C {iopin.sym} -300 180 0 0 {name=p3 lab=bot1}
@@ -34,8 +33,12 @@ C {lab_pin.sym} 100 790 0 1 {name=l13 lab=txo}
 C {lab_pin.sym} 100 850 0 1 {name=l14 lab=bot3}
 C {lab_pin.sym} 550 790 0 1 {name=l15 lab=txo}
 C {lab_pin.sym} 550 850 0 1 {name=l16 lab=bot3}
-T {Each 2.0 pF unit is two 1.0 pF halves: one 2.0 pF plate would exceed the 30 um kit limit} -100 -10 0 0 0.4 0.4 {}
+T {Each 2.0 pF unit is two 1.0 pF halves, because one 2.0 pF plate would exceed the kit's 30 um side} -100 -10 0 0 0.4 0.4 {}
 T {22.21 um square, 1.0 pF at 2.0 fF/um2} 40 150 0 0 0.15 0.15 {}
 T {22.21 um square, 1.0 pF at 2.0 fF/um2} 40 390 0 0 0.15 0.15 {}
 T {22.21 um square, 1.0 pF at 2.0 fF/um2} 40 630 0 0 0.15 0.15 {}
 T {22.21 um square, 1.0 pF at 2.0 fF/um2} 40 870 0 0 0.15 0.15 {}
+T {second half of unit 0, same size, its own mismatch draw} 490 150 0 0 0.15 0.15 {}
+T {second half of unit 1, same size, its own mismatch draw} 490 390 0 0 0.15 0.15 {}
+T {second half of unit 2, same size, its own mismatch draw} 490 630 0 0 0.15 0.15 {}
+T {second half of unit 3, same size, its own mismatch draw} 490 870 0 0 0.15 0.15 {}

@@ -5,44 +5,38 @@
 
 * Clock path
 xbuf vdd vss rf_inp rf_inn awake clk clkb txpa_inbuf
-xdiv vdd vss clk clkb awake div_rst_n ret_rst_n fc_en fc ph0 ph1 ph2 txpa_div3
+xdiv vdd vss clk clkb awake div_rst_n ret_rst_n fc_en drv_en fc ph0 ph1 ph2 en0 en1 en2 txpa_div3
 
-* Cells: bank k takes ph_k, position p takes sel pair 2p, 2p+1 in every bank
-xmux0_0 vdd vss fc ph0 sel0 sel1 drv_en awake pg0_0 ng0_0 txpa_shsmux
-xmux0_1 vdd vss fc ph0 sel2 sel3 drv_en awake pg0_1 ng0_1 txpa_shsmux
-xmux0_2 vdd vss fc ph0 sel4 sel5 drv_en awake pg0_2 ng0_2 txpa_shsmux
-xmux0_3 vdd vss fc ph0 sel6 sel7 drv_en awake pg0_3 ng0_3 txpa_shsmux
+* Cells: bank k takes ph_k and en_k, position p takes sel pair 2p, 2p+1 in every bank
+xmux0_0 vdd vss fc ph0 sel0 sel1 en0 awake pg0_0 ng0_0 txpa_shsmux
+xmux0_1 vdd vss fc ph0 sel2 sel3 en0 awake pg0_1 ng0_1 txpa_shsmux
+xmux0_2 vdd vss fc ph0 sel4 sel5 en0 awake pg0_2 ng0_2 txpa_shsmux
+xmux0_3 vdd vss fc ph0 sel6 sel7 en0 awake pg0_3 ng0_3 txpa_shsmux
 xarr0 vdd vss pg0_0 ng0_0 pg0_1 ng0_1 pg0_2 ng0_2 pg0_3 ng0_3
 + d0_0 d0_1 d0_2 d0_3 txo0 txpa_array
-xmux1_0 vdd vss fc ph1 sel0 sel1 drv_en awake pg1_0 ng1_0 txpa_shsmux
-xmux1_1 vdd vss fc ph1 sel2 sel3 drv_en awake pg1_1 ng1_1 txpa_shsmux
-xmux1_2 vdd vss fc ph1 sel4 sel5 drv_en awake pg1_2 ng1_2 txpa_shsmux
-xmux1_3 vdd vss fc ph1 sel6 sel7 drv_en awake pg1_3 ng1_3 txpa_shsmux
+xmux1_0 vdd vss fc ph1 sel0 sel1 en1 awake pg1_0 ng1_0 txpa_shsmux
+xmux1_1 vdd vss fc ph1 sel2 sel3 en1 awake pg1_1 ng1_1 txpa_shsmux
+xmux1_2 vdd vss fc ph1 sel4 sel5 en1 awake pg1_2 ng1_2 txpa_shsmux
+xmux1_3 vdd vss fc ph1 sel6 sel7 en1 awake pg1_3 ng1_3 txpa_shsmux
 xarr1 vdd vss pg1_0 ng1_0 pg1_1 ng1_1 pg1_2 ng1_2 pg1_3 ng1_3
 + d1_0 d1_1 d1_2 d1_3 txo1 txpa_array
-xmux2_0 vdd vss fc ph2 sel0 sel1 drv_en awake pg2_0 ng2_0 txpa_shsmux
-xmux2_1 vdd vss fc ph2 sel2 sel3 drv_en awake pg2_1 ng2_1 txpa_shsmux
-xmux2_2 vdd vss fc ph2 sel4 sel5 drv_en awake pg2_2 ng2_2 txpa_shsmux
-xmux2_3 vdd vss fc ph2 sel6 sel7 drv_en awake pg2_3 ng2_3 txpa_shsmux
+xmux2_0 vdd vss fc ph2 sel0 sel1 en2 awake pg2_0 ng2_0 txpa_shsmux
+xmux2_1 vdd vss fc ph2 sel2 sel3 en2 awake pg2_1 ng2_1 txpa_shsmux
+xmux2_2 vdd vss fc ph2 sel4 sel5 en2 awake pg2_2 ng2_2 txpa_shsmux
+xmux2_3 vdd vss fc ph2 sel6 sel7 en2 awake pg2_3 ng2_3 txpa_shsmux
 xarr2 vdd vss pg2_0 ng2_0 pg2_1 ng2_1 pg2_2 ng2_2 pg2_3 ng2_3
 + d2_0 d2_1 d2_2 d2_3 txo2 txpa_array
 
+* Decoupling
+* MOS capacitors behind a metal damping resistor. The package's 1 nH resonates
+* with the macro's 1 nF near 160 MHz, below Fc/3, and the 0.4 ohm holds its Q
+* near 2, so the enable step rings down within a few carrier periods.
+rdamp vdd dec_g sky130_fd_pr__res_generic_m1 w=10 l=32
+xdec vss dec_g vss vss sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ mult=5680 m=5680
+
 * Estimated wire loads
-* A driver output carries its MIM bottom plate (met3 over substrate, about 1000 um2)
-* and the strap to it, which the cap_mim_m3_1 model leaves out.
-cw_d0_0 d0_0 vss 60f
-cw_d0_1 d0_1 vss 60f
-cw_d0_2 d0_2 vss 60f
-cw_d0_3 d0_3 vss 60f
-cw_d1_0 d1_0 vss 60f
-cw_d1_1 d1_1 vss 60f
-cw_d1_2 d1_2 vss 60f
-cw_d1_3 d1_3 vss 60f
-cw_d2_0 d2_0 vss 60f
-cw_d2_1 d2_1 vss 60f
-cw_d2_2 d2_2 vss 60f
-cw_d2_3 d2_3 vss 60f
-* Mux to driver, a few um each
+* Mux to the array's gate pins, a few um each
 cw_pg0_0 pg0_0 vss 4f
 cw_ng0_0 ng0_0 vss 4f
 cw_pg0_1 pg0_1 vss 4f
@@ -87,6 +81,9 @@ cw_sel4 sel4 vss 20f
 cw_sel5 sel5 vss 20f
 cw_sel6 sel6 vss 20f
 cw_sel7 sel7 vss 20f
-cw_drv_en drv_en vss 40f
+cw_drv_en drv_en vss 20f
+cw_en0 en0 vss 15f
+cw_en1 en1 vss 15f
+cw_en2 en2 vss 15f
 cw_awake awake vss 40f
 .ends txpa_core

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -10 -80 180 {}
-L 4 80 -10 80 180 {}
+L 4 -80 190 80 190 {}
+L 4 -80 -10 -80 190 {}
+L 4 80 -10 80 190 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 L 7 -100 10 -80 10 {}
 T {vdd} -75 4 0 0 0.2 0.2 {}
@@ -35,6 +35,9 @@ T {ret_rst_n} -75 124 0 0 0.2 0.2 {}
 B 5 -102.5 147.5 -97.5 152.5 {name=fc_en dir=in}
 L 7 -100 150 -80 150 {}
 T {fc_en} -75 144 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=drv_en dir=in}
+L 7 -100 170 -80 170 {}
+T {drv_en} -75 164 0 0 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=fc dir=out}
 L 7 80 10 100 10 {}
 T {fc} 75 4 0 1 0.2 0.2 {}
@@ -47,5 +50,14 @@ T {ph1} 75 44 0 1 0.2 0.2 {}
 B 5 97.5 67.5 102.5 72.5 {name=ph2 dir=out}
 L 7 80 70 100 70 {}
 T {ph2} 75 64 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=en0 dir=out}
+L 7 80 90 100 90 {}
+T {en0} 75 84 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=en1 dir=out}
+L 7 80 110 100 110 {}
+T {en1} 75 104 0 1 0.2 0.2 {}
+B 5 97.5 127.5 102.5 132.5 {name=en2 dir=out}
+L 7 80 130 100 130 {}
+T {en2} 75 124 0 1 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/txpa_driver.py; edit the device list there and rerun it.} -300 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -300 100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 180 0 0 {name=p3 lab=pg}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematic/txpa_inbuf.py; edit the device list there and rerun it.} -300 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -300 100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 180 0 0 {name=p3 lab=rf_inp}
@@ -203,8 +202,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 820 0 0 {name=MP4p
 L=0.15
-W=30
-nf=10
+W=21
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -217,8 +216,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 820 0 0 {name=MN4p
 L=0.15
-W=9
-nf=3
+W=6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -392,8 +391,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 1540 0 0 {name=MP4n
 L=0.15
-W=30
-nf=10
+W=21
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -406,8 +405,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 1540 0 0 {name=MN4n
 L=0.15
-W=9
-nf=3
+W=6
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -557,8 +556,8 @@ T {copy of MP1: same trip point} 640 630 0 0 0.15 0.15 {}
 T {copy of MN1: same trip point} 940 630 0 0 0.15 0.15 {}
 T {taper, fan-out 3} 1240 630 0 0 0.15 0.15 {}
 T {taper, fan-out 3} 1540 630 0 0 0.15 0.15 {}
-T {hvt, off in sleep; 100 fF, 75 ps rise at ss_cold, no extra clock power} 40 870 0 0 0.15 0.15 {}
-T {100 fF, <60 ps edges at ss_cold} 340 870 0 0 0.15 0.15 {}
+T {hvt, off in sleep; clk rises in 88 ps at ss_cold into the divider} 40 870 0 0 0.15 0.15 {}
+T {with the pull-up: 63 ps rise, 49 ps fall at tt} 340 870 0 0 0.15 0.15 {}
 T {leg n: rf_inn to clkb} -100 950 0 0 0.4 0.4 {}
 T {near 0.5 pF, gate swing 0.55 Vpp} 40 1110 0 0 0.15 0.15 {}
 T {20k: 10 ns bias RC at tt} 340 1110 0 0 0.15 0.15 {}
@@ -573,5 +572,5 @@ T {copy of MP1: same trip point} 640 1350 0 0 0.15 0.15 {}
 T {copy of MN1: same trip point} 940 1350 0 0 0.15 0.15 {}
 T {taper, fan-out 3} 1240 1350 0 0 0.15 0.15 {}
 T {taper, fan-out 3} 1540 1350 0 0 0.15 0.15 {}
-T {hvt, off in sleep; 100 fF, 75 ps rise at ss_cold, no extra clock power} 40 1590 0 0 0.15 0.15 {}
-T {100 fF, <60 ps edges at ss_cold} 340 1590 0 0 0.15 0.15 {}
+T {hvt, off in sleep; clk rises in 88 ps at ss_cold into the divider} 40 1590 0 0 0.15 0.15 {}
+T {with the pull-up: 63 ps rise, 49 ps fall at tt} 340 1590 0 0 0.15 0.15 {}

@@ -138,3 +138,96 @@ pfet_01v8, about 4 mV/ns on 2 pF a plate at ff_hot). That is a one-off charge of
 is low, and so does the supply-ramp bench, whose window read 96 uA at ff_hot for the
 same reason. The settled current of that state (all flops cleared) is the ``pd``
 bench's, 5.2 uA at ff_hot.
+
+The board capacitor hid the supply power
+----------------------------------------
+The first package model put 100 nF of board decoupling behind the regulator's 0.1 ohm.
+Its 10 ns time constant let the board capacitor carry part of the drivers' mean current
+through the analysis window, so the supply power taken at the source read 65 mW at tt
+against 96 mW at the pins, and the efficiency 64%. The board decoupling is now 10 nF
+behind 0.05 ohm (0.5 ns), which settles before the window.
+
+Undamped decoupling rang near Fc/3
+----------------------------------
+With ideal capacitors of 150 to 500 pF between the macro's rails and the package's 1 nH,
+the enable step rang at 225 to 410 MHz with a Q near 14. At 300 pF (290 MHz, close to
+Fc/3) the peak run at tt gave 228 mV of ripple and 15.43 dBm instead of 16.3 dBm. The
+macro now carries 1 nF of MOS capacitance behind a 0.4 ohm metal resistor, which puts
+the resonance near 160 MHz with a Q near 2. The same run gives 51 mV of ripple and
+16.20 dBm. Without any decoupling the ripple was 608 mV.
+
+h3_ratio was low because of where it was taken
+----------------------------------------------
+The figure, not the circuit, was at fault. On the loaded bottom plate the bank's carrier
+current through the Fc/3 cell's switch lowers the Fc tone, so a 50%-duty cell read 0.28
+to 0.30. The ratio is now taken from the cell's switching instants, the crossings of the
+middle of the macro's own rails, which the IR drop does not move. The mixed run at tt
+gives 0.324 from the switching instants and 0.256 on the loaded plate, and the fc3 run
+0.330 and 0.293. The loaded ratio is still printed as h3_loaded.
+
+The enable made runts at every turn-on
+--------------------------------------
+``drv_en`` reached the muxes straight from the sequencer, so the first pulse after
+each enable and each mode change could be cut short. In the mixed code at tt a bottom
+plate went to -0.57 V at turn-on. The divider now retimes ``drv_en`` for each bank
+through two static flops clocked on the falling edge of ph_k, cleared at once when
+``drv_en`` falls. en_k then rises while fc and ph_k are both low, 65 to 171 ps after
+the later of the two falls and 116 to 293 ps before fc rises again over the four
+corners. The turn-on excursion in the mixed run at tt fell from 0.58 V to 0.32 V. The
+rest of it is the dead-time overshoot described below, not a runt.
+
+The enable rose too late through a two-inverter clock
+------------------------------------------------------
+The first enable flop clocked its slave stage through two local inverters, and en0
+rose 265 ps after ph0 fell at tt, only 17 ps before fc rose. The slave stage and its
+keeper are now clocked by ph_k itself, with a larger NAND and output driver.
+
+One bank's enable flops skewed the phases
+-----------------------------------------
+With only bank 0's synchroniser drawn, about 1.3 um of extra gate on ph0 moved the
+phase steps by -2.8 and +2.5 ps at tt. All three banks now carry identical flops, and
+the worst step is 0.7 ps. The phase routes must stay matched in the drawn macro for
+the same reason.
+
+A smaller output stage made the phase early, not late
+-----------------------------------------------------
+A ph1 output stage drawn at two thirds of its width moved the rising edge 4.7 ps late
+but the falling edge 6.6 ps early, because the internal node then carried less load.
+A longer channel (L = 0.18 um) delays both edges, by 14 to 26 ps over the corners.
+
+The core benches measured before the last bank was enabled
+----------------------------------------------------------
+With the enable retimed, the banks start one to two Fc/3 periods after ``drv_en``. The
+core benches raised ``drv_en`` at 14 ns and analysed from 20.3 ns, so bank 0 started
+inside the window (at 21.0 ns at tt) and the mixed run read a 10 degree phase step and
+-24 dBc bank residue. The benches now release the retimers at 11 ns and ``drv_en`` at
+11.5 ns, and analyse the last six Fc/3 periods of a 44 ns record.
+
+Plates overshoot the rails through the held switches and the dead time
+----------------------------------------------------------------------
+Two mechanisms take the bottom plates past the macro's rails in steady state, and
+they need opposite fixes. In the mixed code a held Fc/3 plate follows the top plate
+through its unit when the two Fc plates switch, and its 12 ohm switch lets it move by
+about R C dV/dt (12 ohm, 2 pF, 0.9 V in 90 ps, about 0.24 V). With all cells at Fc/3
+the four plates of a bank float together through the dead time at the falling Fc/3
+edge while the primary current charges them, from 1.69 to 1.93 V in about 100 ps at
+ss_hot, and a longer dead time makes it worse. Two attempts failed, and the rows
+swing_fc3, swing_mixed, turnon_mixed and turnon_wake stay open:
+
+* Weaker turn-on pre-drivers (MNp3 16 to 8 um, MPn2 13.8 to 6.9 um) cut the mixed
+  excursion from 0.319 to 0.230 V at ff_hot but dropped the peak output at ss_cold from
+  14.69 to 12.14 dBm, because a transistor-limited gate slew spreads about 2.5 times
+  over the corners. The all-Fc/3 excursion at ss_hot rose from 0.357 to 0.559 V.
+* A kit poly resistor in each turn-on path (289 and 578 ohm) cut the mixed excursion
+  to 0.179 V at tt and 0.221 V at ff_hot, but the peak output at ss_cold fell to
+  11.04 dBm and the all-Fc/3 excursion at ss_hot rose to 0.451 V. With the resistor
+  setting the gate ramp, the plate edges still spread from 96 to 204 ps between ff_hot
+  and ss_cold, because the final device's threshold and strength decide where on the
+  ramp it turns on.
+
+An RC non-overlap delay was tried for the dead time too. Its ramp crosses a gate
+threshold that moves with vdd and Vt, so it spanned 24 to 98 ps from ff_hot to
+ss_hot, no better than the gate delays. Shortening the non-overlap with the present
+driver gave overlap (-10.6 ps at tt). Left for a third attempt: a turn-on slew set by
+a bias current, a lower on-resistance in the final stage, or skewing the edges of a
+bank's two Fc cells.

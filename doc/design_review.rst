@@ -124,3 +124,91 @@ missing part is listed in ``signoff/pending``.
      - ``pd_ramp`` bench ramps the supply with pd high and no ref_clk and holds
        ``awake`` low at every corner (row pd_powerup); the ``pd`` bench takes the
        settled current of that state at ff_hot (row pd_current).
+
+Review of the first landing
+---------------------------
+
+The whole circuit on the schematic was read again as at a design review, with the
+waveforms of the fc3, mixed and peak runs at tt and ff_hot. These rows are the faults
+found there and how each is covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - CI on a 2-core machine. The clean-clone run took 221 CPU minutes, about 115
+       minutes on 2 cores against CI's 120, before extraction or any fault.
+     - high
+     - The fc3, mixed and wake benches cap the step at 20 ps, each compared against
+       10 ps at tt and at the worst corner and sample within the bounds in the README.
+       The wake-up run ends 25 ns sooner, because the buffer settles in two reference
+       cycles instead of three. No mixed run is made without mismatch. The drawn array
+       is simulated from a finger-merged extraction.
+     - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
+       budget for each bench. The 110 CPU-minute target is not met; see the README.
+   * - L2
+     - Mixed code: held Fc/3 plates reach 2.30 and -0.35 V in steady state at
+       ff_hot, and runts after every enable take a plate to -0.57 V at tt.
+     - high
+     - ``drv_en`` is retimed for each bank onto the falling edge of ph_k, which removes
+       the runts. The steady overshoot was attacked twice at the final stage's edges
+       without success (design notes).
+     - ``tools/tones.py`` prints past_v over the window and turnon_past_v before it;
+       rows swing_fc3, swing_mixed, turnon_mixed and turnon_wake at every corner, open
+       in ``signoff/pending``.
+   * - L3
+     - No decoupling, and a supply fed through 0.1 ohm. With 0.5 nH and 0.05 ohm in
+       each lead the core's supply rippled by 602 mV at peak at tt.
+     - high
+     - Every bench of the macro feeds vdd and vss through ``bench/package.spice`` (two
+       bond wires in each lead, 10 nF on the board). The core carries 1 nF of MOS
+       capacitance behind a 0.4 ohm metal resistor, which puts the resonance near
+       160 MHz with a Q near 2, and each drawn bank adds 22.5 pF under and beside its
+       MIM units.
+     - ``tools/tones.py`` prints ripple_mv, held to 100 mV by row ripple_peak at every
+       corner; every row was measured again.
+   * - L4
+     - h3_ratio on the loaded plate reads 0.277 to 0.296 for a 50% wave, because the
+       bank's carrier current through the switch lowers the Fc tone.
+     - medium
+     - The figure was at fault, not the circuit. The ratio is taken from the cell's
+       switching instants, and the loaded ratio is printed as h3_loaded.
+     - fc3, mixed and wake (rows h3_fc3, h3_mixed, h3_wake); tests of a 1/3-duty
+       wave, an edge on the wrong carrier edge, a duty error, a missing phase and a
+       switch drop in ``tests/test_tones.py``.
+   * - L5
+     - The stages shared by a bank's four cells set 1.5 to 2 ps of each bank edge, and
+       a 20 fF difference between phase routes moves a phase by 9 ps.
+     - medium
+     - RB and RC, and the fc copies GB and GC, were doubled. The README says that the
+       phase routes must be drawn matched.
+     - fc3 and mixed print each bank's phase step and amplitude error; row
+       phase_step on ``bench/blocks/div3_phase.spice`` at every corner, with the
+       planted late-phase fault ``tests/faults/div3_phase_late.patch``.
+   * - L6
+     - txo swings about 2 V either side of vss, so a pad with an n+ diode to vss would
+       conduct every cycle.
+     - medium
+     - Stated in the README's port table; the datasheet is not built yet.
+     - The README.
+   * - L7
+     - The five xschem sheets were written by a device-list script.
+     - low
+     - The sheets are the sources, edited by hand, and the script is gone.
+     - A reading of ``design/``.
+   * - A1
+     - The extracted driver output carries about 200 fF of layout parasitic against the
+       60 fF estimate, and signoff's extraction gives one device per finger, which made
+       a whole-circuit run three times slower.
+     - medium
+     - The estimated plate loads left ``txpa_core.spice``. The array is signed off on
+       the project's own finger-merged Magic extraction.
+     - Every row of ``signoff/txpa.toml`` on the extracted array; ``signoff/txpa_array.toml``
+       with DRC, LVS and row array_pout, and the planted layout fault
+       ``tests/faults/array_mim_half.patch``.

@@ -1,7 +1,7 @@
 // Wake-up sequencer
 
 module txpa_seq #(
-  parameter int BUF_CYCLES = 3,
+  parameter int BUF_CYCLES = 2,
   parameter int PD_DELAY_CELLS = 12
 ) (
   input  logic       ref_clk,

@@ -70,6 +70,8 @@ def record(time, code="TTTT", load=None, **columns):
         "vload": tone(time, 1.0, FC, 0.4) if load is None else load,
         "isupply": np.full_like(time, 0.02),
         "vsupply": np.full_like(time, VDD),
+        "vddm": np.full_like(time, VDD),
+        "vssm": np.zeros_like(time),
     }
     data.update(cell_waves(time, code))
     data.update(columns)
@@ -77,7 +79,7 @@ def record(time, code="TTTT", load=None, **columns):
 
 
 def write(path, time, data):
-    names = ["time", "vload", "isupply", "vsupply"] + DRIVERS
+    names = ["time", "vload", "isupply", "vsupply", "vddm", "vssm"] + DRIVERS
     table = np.column_stack([time] + [data[name] for name in names[1:]])
     row = " ".join(["% .8e"] * len(names)) + " \n"
     header = "".join(f" {name:<15}" for name in names) + "\n"
@@ -253,6 +255,81 @@ def test_one_third_duty_in_fc3_code_fails(tmp_path, grid):
     fails(write(tmp_path / "tones.dat", grid, data), "TTTT", reason="Fc sum of the banks")
 
 
+# Fc/3 drive from the switching instants
+
+def test_switch_drop_leaves_h3_ratio(tmp_path, grid):
+    data = record(grid, "FFTT", load=tone(grid, 1.2, FC))
+
+    # Sag each high level by a carrier-rate drop, as the bank's current through the switch does
+    for bank in range(3):
+        for position in (2, 3):
+            wave = data[f"d{bank}_{position}"]
+            data[f"d{bank}_{position}"] = wave - (wave / VDD) * 0.15 * (1 + np.cos(2 * math.pi * FC * grid))
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "FFTT")
+    assert figures["h3_ratio"] == pytest.approx(1.0 / 3.0, abs=0.005)
+    assert abs(figures["h3_loaded"] - 1.0 / 3.0) > 0.005
+
+
+@pytest.mark.parametrize("duty", [1 / 3, 2 / 3])
+def test_edge_on_the_wrong_carrier_edge(tmp_path, grid, duty):
+    data = record(grid, "TF00", load=tone(grid, 1.0, FC))
+    data.update(cell_waves(grid, "TF00", duty=duty))
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "TF00")
+    assert figures["h3_ratio"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_duty_error_moves_h3_ratio(tmp_path, grid):
+    data = record(grid, "FFTT", load=tone(grid, 1.2, FC))
+    duty = 5 / 12
+    data.update({name: wave for name, wave in cell_waves(grid, "FFTT", duty=duty).items() if name.endswith("_2")})
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "FFTT")
+    expected = abs(math.sin(3 * math.pi * duty)) / (3 * math.sin(math.pi * duty))
+    assert figures["h3_ratio"] == pytest.approx(expected, abs=0.002)
+    assert figures["h3_ratio"] < 0.25
+
+
+def test_missing_phase(tmp_path, grid):
+    data = record(grid, "TTTT")
+    data["d1_0"] = np.zeros_like(grid)
+    fails(write(tmp_path / "tones.dat", grid, data), "TTTT", reason="Fc/3 tone of d1_0")
+
+
+# Bank errors, rail excursion and ripple
+
+def test_bank_steps_and_amplitudes(tmp_path, grid):
+    late = 30e-12
+    data = record(grid, "TTTT")
+    data.update(cell_waves(grid, "TTTT", delays=(0.0, CARRIER + late, 2 * CARRIER)))
+    data.update({f"d2_{position}": 0.9 * data[f"d2_{position}"] for position in range(4)})
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "TTTT")
+    shift = math.degrees(2 * math.pi * FC / 3 * late)
+    assert figures["step1_deg"] == pytest.approx(shift, abs=0.05)
+    assert figures["step2_deg"] == pytest.approx(-shift, abs=0.05)
+    assert figures["step0_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["amp2_pct"] == pytest.approx(100 * (0.9 / (2.9 / 3) - 1), abs=0.05)
+    assert figures["amp0_pct"] == pytest.approx(100 * (1 / (2.9 / 3) - 1), abs=0.05)
+
+
+def test_excursion_and_ripple(tmp_path, grid):
+    data = record(grid, "FFTT", load=tone(grid, 1.2, FC))
+    data["vddm"] = VDD + tone(grid, 0.04, FC, 0.3)
+    data["vssm"] = tone(grid, 0.01, FC, 0.3)
+
+    # Let the plates ride on the macro's rails
+    for name in DRIVERS:
+        data[name] = data["vssm"] + data[name] / VDD * (data["vddm"] - data["vssm"])
+
+    # Put a spike past vdd on a high plate inside the window, a deeper one below vss on a low plate before it
+    steady = 5 * FC3 + CARRIER + 0.25 * FC3
+    early = FC3 + 0.75 * FC3
+    data["d1_2"] = data["d1_2"] + 0.25 * np.exp(-(((grid - steady) / 15e-12) ** 2))
+    data["d0_3"] = data["d0_3"] - 0.4 * np.exp(-(((grid - early) / 15e-12) ** 2))
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "FFTT")
+    assert figures["past_v"] == pytest.approx(0.25, abs=0.005)
+    assert figures["turnon_past_v"] == pytest.approx(0.4, abs=0.005)
+    assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.5)
+
+
 # Absent tones
 
 def test_absent_load_carrier(tmp_path, grid):
@@ -285,7 +362,7 @@ def test_absent_tone_limit(tmp_path, grid, divisor, level, reason):
     full_scale = math.sqrt(0.1) * 10 ** (16.7 / 20)
     data = record(grid, code, load=tone(grid, ratio * full_scale if divisor == "load" else 1.0, FC))
     if divisor == "cell":
-        data.update({f"d{bank}_0": ratio * data[f"d{bank}_0"] for bank in range(3)})
+        data.update({f"d{bank}_0": ratio * (data[f"d{bank}_0"] - VDD / 2) + VDD / 2 for bank in range(3)})
 
     # Turn position 1 until the two Fc/3 tones of a bank nearly cancel
     if divisor == "bank":
@@ -351,7 +428,9 @@ def test_command_line(tmp_path, grid):
     assert result.returncode == 0, result.stderr
     names = [FIGURE.match(line).group(1) for line in result.stdout.splitlines() if FIGURE.match(line)]
     assert names == ["pout_dbm", "pdc_mw", "eff_pct", "harm3_dbc", "spur1_dbc", "spur2_dbc", "spur_dbc",
-                     "bank_dbc", "h3_ratio", "phase_err_deg", "vmax_v", "vmin_v"]
+                     "bank_dbc", "h3_ratio", "h3_loaded", "phase_err_deg", "step0_deg", "amp0_pct", "step1_deg",
+                     "amp1_pct", "step2_deg", "amp2_pct", "vmax_v", "vmin_v", "past_v", "turnon_past_v",
+                     "ripple_mv"]
 
     result = subprocess.run(command[:-4] + ["--data", str(tmp_path / "absent.dat")],
                             capture_output=True, text=True, timeout=60)
@@ -390,6 +469,10 @@ def test_wake_on_amplitude(carrier_wake):
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     assert figures["vmax_v"] == pytest.approx(2.4, abs=0.01)
     assert figures["vmin_v"] == pytest.approx(-0.3, abs=0.01)
+
+    # Keep the stray extremes after pd-assert out of the turn-on and steady figures
+    assert figures["off_past_v"] == pytest.approx(0.6, abs=0.01)
+    assert figures["past_v"] < 0.01 and figures["turnon_past_v"] < 0.01
 
 
 def test_wake_record_ends_before_assert(carrier_wake):

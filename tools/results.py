@@ -47,44 +47,53 @@ def cpu_table(path):
             lines = [line for line in handle if not line.startswith("#")]
     except OSError:
         return ["CPU times: no record in " + path + "."]
-    times = defaultdict(dict)
-    for record in csv.DictReader(lines):
-        times[record["bench"]][record["corner"]] = record["cpu_s"] + ("" if record["run"] == "ok" else " (failed)")
-    corners = sorted({corner for entry in times.values() for corner in entry})
-    table = [f"CPU seconds of one run of each bench, from {path} (written by tools/cputime.py). The eight",
-             "cores were shared with other runs while they were measured, so the figures read somewhat high.", "",
-             "| bench | " + " | ".join(f"CPU s at {corner}" for corner in corners) + " |",
-             "|---|" + "---|" * len(corners)]
-    for bench, entry in times.items():
-        table.append(f"| {bench} | " + " | ".join(entry.get(corner, "") for corner in corners) + " |")
+    records = list(csv.DictReader(lines))
+    corners = [name[len("cpu_s_"):] for name in records[0] if name.startswith("cpu_s_")] if records else []
+    table = [f"CPU seconds of one run of each bench against its budget, from {path} (written by",
+             "tools/cputime.py). The runs column counts the bench's runs in one CI run.", "",
+             "| bench | runs | budget s a run | " + " | ".join(f"CPU s at {corner}" for corner in corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
+    for record in records:
+        table.append(f"| {record['bench']} | {record['runs']} | {record['budget_s']} | "
+                     + " | ".join(record[f"cpu_s_{corner}"] for corner in corners) + " |")
     return table
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--config", default="signoff/txpa.toml")
-    parser.add_argument("--run", default="build/signoff/txpa")
+    parser.add_argument("--config", action="append", help="configuration; repeat for each")
+    parser.add_argument("--run", action="append", help="its signoff run folder, in the same order")
     parser.add_argument("--cputime", default="doc/cputime.csv")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--label", required=True, help="which run made the figures")
     arguments = parser.parse_args()
 
-    rows = load_rows(arguments.config)
-    report = json.load(open(f"{arguments.run}/report.json"))
-    status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
-    with open(arguments.pending) as handle:
-        pending = {line.split()[0].rsplit(":", 1)[-1] for line in handle if line.startswith("txpa:spec:")}
-    for name in pending:
-        if status.get(name) == "fail":
-            status[name] = "open, in signoff/pending"
+    configs = arguments.config or ["signoff/txpa.toml", "signoff/txpa_array.toml"]
+    runs = arguments.run or ["build/signoff/txpa", "build/signoff/txpa_array"]
+    if len(configs) != len(runs):
+        sys.exit("results: give one --run for each --config")
+
+    # Gather rows, statuses and values of every configuration
+    rows, status, verdicts = [], {}, []
     values = defaultdict(list)
     views = defaultdict(set)
-    with open(f"{arguments.run}/spec/values.csv") as handle:
-        for record in csv.DictReader(handle):
-            values[record["row"]].append((record["where"], float(record["value"])))
-            views[record["row"]].add(record["netlist"])
-    print(f"results: {len(rows)} rows, {sum(map(len, values.values()))} values, verdict {report['verdict']}")
+    with open(arguments.pending) as handle:
+        pending = {line.split()[0] for line in handle if line.strip() and ":spec:" in line.split()[0]}
+    for config, run in zip(configs, runs):
+        name = config.rsplit("/", 1)[-1].removesuffix(".toml")
+        rows += load_rows(config)
+        report = json.load(open(f"{run}/report.json"))
+        verdicts.append(f"{name}: SIGNOFF {report['verdict']}")
+        for item in report["checks"]["spec"]["items"]:
+            status[item["name"]] = item["status"]
+            if item["status"] == "fail" and f"{name}:spec:{item['name']}" in pending:
+                status[item["name"]] = "open, in signoff/pending"
+        with open(f"{run}/spec/values.csv") as handle:
+            for record in csv.DictReader(handle):
+                values[record["row"]].append((record["where"], float(record["value"])))
+                views[record["row"]].add(record["netlist"])
+    print(f"results: {len(rows)} rows, {sum(map(len, values.values()))} values, {'; '.join(verdicts)}")
 
     # Tabulate each row's worst value
     table = ["| row | figure | limit | worst | where | view | runs | status |",
@@ -102,12 +111,12 @@ def main():
         table.append(f"| {name}{kind} | {row['figure']} | {limit_text(row)} | {shown} | {where} | {view} | {count} |"
                      f" {status.get(name, 'printed')} |")
 
-    verdict = report["verdict"]
     block = [BEGIN,
-             f"Written by tools/results.py from {arguments.label}; verdict of that run: SIGNOFF {verdict}.",
-             "Every figure comes from the schematic (transistor-level SPICE with estimated wire loads); none",
-             "is extracted yet and none comes from the model. 'where' is the corner, with the mismatch sample",
-             "where samples were drawn.", "", *table, "", *cpu_table(arguments.cputime), END]
+             f"Written by tools/results.py from {arguments.label}; verdicts of that run: {'; '.join(verdicts)}.",
+             "'view' is the netlist that signoff simulated for the row: the extracted bank array with the",
+             "rest on the schematic, or the schematic alone. No figure comes from the model. 'where' is the",
+             "corner, with the mismatch sample where samples were drawn.", "", *table, "",
+             *cpu_table(arguments.cputime), END]
 
     text = open(arguments.readme).read()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)

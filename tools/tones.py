@@ -15,7 +15,7 @@ SETTLED_DB = 0.5
 SETTLED_DEG = 5.0
 RATIO_FLOOR = 1e-15
 DRIVERS = [f"d{bank}_{position}" for bank in range(3) for position in range(4)]
-COLUMNS = ["time", "vload", "isupply", "vsupply"] + DRIVERS
+COLUMNS = ["time", "vload", "isupply", "vsupply", "vddm", "vssm"] + DRIVERS
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -136,6 +136,34 @@ def phase_error(bank_tones):
     return max(abs(wrap_deg(step - 120.0)) for step in steps)
 
 
+def crossings(time, values, level):
+    """Times where values cross level, linearly interpolated, with the sense of each (+1 rising)."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level[index] - values[index]) / (values[index + 1] - values[index])
+    instants = time[index] + fraction * (time[index + 1] - time[index])
+    return instants, np.where(above[index + 1], 1, -1)
+
+
+def switching_phasors(time, values, level, start, stop, freqs):
+    """Peak phasors of the 0-to-1 wave that switches where values cross level."""
+    instants, senses = crossings(time, values, level)
+    inside = (instants > start) & (instants < stop)
+    instants, senses = instants[inside], senses[inside]
+    high = np.interp(start, time, values) > np.interp(start, time, level)
+    edges = list(zip(instants, senses))
+    if high:
+        edges.insert(0, (start, 1))
+    if edges and edges[-1][1] == 1:
+        edges.append((stop, -1))
+    result = np.zeros(len(freqs), dtype=complex)
+    for index, freq in enumerate(freqs):
+        omega = 2.0 * math.pi * freq
+        for instant, sense in edges:
+            result[index] += sense * np.exp(-1j * omega * instant) / (1j * omega)
+    return result * 2.0 / (stop - start)
+
+
 def db(ratio):
     return 20.0 * math.log10(max(ratio, RATIO_FLOOR))
 
@@ -213,7 +241,16 @@ class Analysis:
             cell_tones = phasors(time, cells, start, stop, [self.fc / 3.0, self.fc])
             for bank in range(3):
                 require(abs(cell_tones[bank, 0]), 2.0 / math.pi * vdd, f"Fc/3 tone of d{bank}_{cell}")
-            ratios = np.abs(cell_tones[:, 1]) / np.abs(cell_tones[:, 0])
+            loaded = np.abs(cell_tones[:, 1]) / np.abs(cell_tones[:, 0])
+
+            # Take the ratio from the cell's switching instants, which the switch's IR drop does not move
+            middle = 0.5 * (record["vddm"] + record["vssm"])
+            switching = np.array([
+                switching_phasors(time, cells[bank], middle, start, stop, [self.fc / 3.0, self.fc])
+                for bank in range(3)])
+            for bank in range(3):
+                require(abs(switching[bank, 0]), 2.0 / math.pi, f"Fc/3 switching of d{bank}_{cell}")
+            ratios = np.abs(switching[:, 1]) / np.abs(switching[:, 0])
 
             bank_tones = phasors(time, self.banks, start, stop, self.freqs[:3])
             for bank in range(3):
@@ -227,12 +264,33 @@ class Analysis:
             figures["spur_dbc"] = max(figures["spur1_dbc"], figures["spur2_dbc"])
             figures["bank_dbc"] = db(max(abs(total[0]), abs(total[1])) / abs(total[2]))
             figures["h3_ratio"] = ratios[np.argmax(np.abs(ratios - 1.0 / 3.0))]
+            figures["h3_loaded"] = loaded[np.argmax(np.abs(loaded - 1.0 / 3.0))]
             figures["phase_err_deg"] = phase_error(bank_tones[:, 0])
+
+            # Print each bank's phase step and amplitude error
+            angles = np.degrees(np.angle(bank_tones[:, 0]))
+            levels = np.abs(bank_tones[:, 0])
+            for bank in range(3):
+                figures[f"step{bank}_deg"] = wrap_deg(wrap_deg(angles[bank - 1] - angles[bank]) - 120.0)
+                figures[f"amp{bank}_pct"] = 100.0 * (levels[bank] / levels.mean() - 1.0)
 
         # Take driver extremes over the whole record
         drivers = np.array([record[name] for name in DRIVERS])
         figures["vmax_v"] = float(drivers.max())
         figures["vmin_v"] = float(drivers.min())
+
+        # Split the excursion past the macro's rails into steady state and turn-on
+        past = np.maximum(drivers - record["vddm"], record["vssm"] - drivers).max(axis=0)
+        steady = (time >= start) & (time <= stop)
+        figures["past_v"] = float(past[steady].max())
+        if np.any(time < start):
+            figures["turnon_past_v"] = float(past[time < start].max())
+        if np.any(time > stop):
+            figures["off_past_v"] = float(past[time > stop].max())
+
+        # Take the ripple on the macro's supply
+        rail = (record["vddm"] - record["vssm"])[steady]
+        figures["ripple_mv"] = 1e3 * float(rail.max() - rail.min())
         self.vdd = vdd
         self.final = carrier
         return figures

@@ -15,12 +15,12 @@ cwclkba clkba 0 20f
 cwclkb clkb 0 20f
 cwclkbb clkbb 0 20f
 
-* supply and controls, resets released, fc on
+* supply and controls, resets released, fc and drivers on
 vsup vdd 0 {vdd}
 
 * ring started from 000 (xa) and from 110 (xb)
-xa vdd 0 clka clkba vdd vdd vdd vdd fca pha0 pha1 pha2 txpa_div3
-xb vdd 0 clkb clkbb vdd vdd vdd vdd fcb phb0 phb1 phb2 txpa_div3
+xa vdd 0 clka clkba vdd vdd vdd vdd vdd fca pha0 pha1 pha2 ena0 ena1 ena2 txpa_div3
+xb vdd 0 clkb clkbb vdd vdd vdd vdd vdd fcb phb0 phb1 phb2 enb0 enb1 enb2 txpa_div3
 .ic v(xa.s0)=0 v(xa.s1)=0 v(xa.s2)=0 v(xb.s0)={vdd} v(xb.s1)={vdd} v(xb.s2)=0
 .ic v(xa.sr0)=0 v(xa.sr1)=0 v(xa.sr2)=0 v(xb.sr0)=0 v(xb.sr1)=0 v(xb.sr2)=0
 .ic v(xa.s_sa)=0 v(xa.s_sb)=0 v(xa.s_sc)=0 v(xa.s_sd)=0 v(xa.sf)=0
@@ -43,6 +43,12 @@ cwb0 phb0 0 20f
 cwb1 phb1 0 20f
 cwb2 phb2 0 20f
 cwbf fcb 0 30f
+cwea0 ena0 0 20f
+cwea1 ena1 0 20f
+cwea2 ena2 0 20f
+cweb0 enb0 0 20f
+cweb1 enb1 0 20f
+cweb2 enb2 0 20f
 
 .subckt inv_load vdd vss in out wn=1 wp=2
 xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}

@@ -1,12 +1,14 @@
-driver_fc: one SHS mux and class-D driver switching a unit capacitor at Fc
+driver_fc: one bank of four cells, two at Fc and two at Fc/3, on one primary
 
 .param fc_hz=915e6 tper={1/fc_hz} edge=60p
+.options klu
 
-* supplies
+* supplies, muxes and drivers of the Fc cells apart
 vsup vdd 0 {vdd}
+vmux vdd_mux 0 {vdd}
+vmux3 vdd_mux3 0 {vdd}
 vstat vdd_stat 0 {vdd}
 vaux vdd_aux 0 {vdd}
-vthird vdd_third 0 {vdd}
 
 * carrier from a divider-like buffer with 60 ps edges
 vclk clk_src 0 pulse(0 {vdd} {tper/4} {edge} {edge} {tper/2-edge} {tper})
@@ -26,28 +28,29 @@ rhigh3 sel_on vdd_aux 1k
 ren drv_en vdd_aux 1k
 rawake awake vdd_aux 1k
 
-* loaded cell at Fc
-xmux vdd 0 fc ph sel_fc sel_fc3 drv_en awake pg ng txpa_shsmux
-xdrv vdd 0 pg ng out txpa_driver
+* positions 0 and 1 at Fc
+xmux0 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg0 ng0 txpa_shsmux
+xdrv0 vdd 0 pg0 ng0 out0 txpa_driver
+xmux1 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg1 ng1 txpa_shsmux
+xdrv1 vdd 0 pg1 ng1 out1 txpa_driver
 
-* bottom-plate wire estimate, then one 2.0 pF unit made of two halves
-vprobe out bot 0
-cwire bot 0 50f
-xcua top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-xcub top bot sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
+* positions 2 and 3 at Fc/3
+xmux2 vdd_mux3 0 fc ph sel_off sel_on drv_en awake pg2 ng2 txpa_shsmux
+xdrv2 vdd_mux3 0 pg2 ng2 out2 txpa_driver
+xmux3 vdd_mux3 0 fc ph sel_off sel_on drv_en awake pg3 ng3 txpa_shsmux
+xdrv3 vdd_mux3 0 pg3 ng3 out3 txpa_driver
 
-* one cell's share of a primary: 4 x 3.8 nH with 4 x 25 ohm, resonant with 2 pF
-ltank top mid 15.2n
-rload mid 0 100
-
-* the same load on a cell at Fc/3, on its own supply
-xmux3 vdd_third 0 fc ph sel_off sel_on drv_en awake pg3 ng3 txpa_shsmux
-xdrv3 vdd_third 0 pg3 ng3 out3 txpa_driver
+* bottom-plate wire estimates and the bank
+vprobe out0 bot0 0
+cwire0 bot0 0 50f
+cwire1 out1 0 50f
+cwire2 out2 0 50f
 cwire3 out3 0 50f
-xcu3a top3 out3 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-xcu3b top3 out3 sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
-ltank3 top3 mid3 15.2n
-rload3 mid3 0 100
+xbank txo bot0 out1 out2 out3 txpa_capbank
+
+* one primary: 3.8 nH with the 25 ohm that the combiner reflects at Fc
+lprim txo mid 3.8n
+rprim mid 0 25
 
 * static cells for the on-resistance, 1 mA near vds = 0
 rhigh in_high vdd_aux 1k
@@ -61,8 +64,9 @@ il 0 outl 1m
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(out3) v(outh) v(outl) i(vsup) i(vprobe)
-tran 1p 22.5n
+save v(vdd) v(out0) v(out2) v(out3) v(outh) v(outl) i(vsup) i(vmux) i(vprobe)
++ v(xdrv0.gp) v(xdrv0.gn)
+tran 2p 19.4n
 let failures = 0
 let fc = 915e6
 
@@ -76,35 +80,38 @@ let ron_p_ohm = (vsupply - vh) / 1m
 let ron_n_ohm = vl / 1m
 print ron_p_ohm ron_n_ohm
 
-* average power over ten carrier periods
-* drv_pwr_mw is the supply power less the power leaving the output pin: mux, chains, final gates,
-* final drain junctions, shoot-through and conduction loss; cond_pwr_mw estimates the last from ron
-let psup = -v(vdd) * i(vsup)
-let ppin = v(out) * i(vprobe)
+* power over three Fc/3 periods
+* drv_pwr_mw is one Fc driver's supply power less the power leaving its pin: chains, final
+* gates, drain junctions, shoot-through and conduction loss, estimated apart from ron as cond_pwr_mw
+let psup = -v(vdd) * i(vsup) / 2
+let pmux = -v(vdd) * i(vmux) / 2
+let ppin = v(out0) * i(vprobe)
 let isq = i(vprobe) * i(vprobe)
 let pdc = -1
+let pmx = -1
 let ppout = -1
 let irms2 = -1
-meas tran pdc avg psup from=9.2896n to=20.2186n
-meas tran ppout avg ppin from=9.2896n to=20.2186n
-meas tran irms2 avg isq from=9.2896n to=20.2186n
+meas tran pdc avg psup from=9.5628n to=19.3989n
+meas tran pmx avg pmux from=9.5628n to=19.3989n
+meas tran ppout avg ppin from=9.5628n to=19.3989n
+meas tran irms2 avg isq from=9.5628n to=19.3989n
 if pdc < 0
   let failures = failures + 1
 end
-if ppout < 0
+if pmx < 0
   let failures = failures + 1
 end
 if irms2 < 0
   let failures = failures + 1
 end
-let cell_pwr_mw = pdc * 1e3
+let mux_pwr_mw = pmx * 1e3
 let pin_pwr_mw = ppout * 1e3
-let drv_pwr_mw = cell_pwr_mw - pin_pwr_mw
+let drv_pwr_mw = (pdc - ppout) * 1e3
 let cond_pwr_mw = irms2 * (ron_n_ohm + ron_p_ohm) / 2 * 1e3
 let drv_switch_pwr_mw = drv_pwr_mw - cond_pwr_mw
-print cell_pwr_mw pin_pwr_mw drv_pwr_mw cond_pwr_mw drv_switch_pwr_mw
+print mux_pwr_mw pin_pwr_mw drv_pwr_mw cond_pwr_mw drv_switch_pwr_mw
 
-* output edges and duty cycle
+* edges and duty of an Fc plate
 let vlo = 0.1 * vsupply
 let vhi = 0.9 * vsupply
 let vmid = 0.5 * vsupply
@@ -113,11 +120,11 @@ let tf = -1
 let tup = -1
 let tdown = -1
 let tdown2 = -1
-meas tran tr trig v(out) val=vlo rise=12 targ v(out) val=vhi rise=12
-meas tran tf trig v(out) val=vhi fall=12 targ v(out) val=vlo fall=12
-meas tran tup when v(out)=vmid rise=12
-meas tran tdown when v(out)=vmid fall=12
-meas tran tdown2 when v(out)=vmid fall=13
+meas tran tr trig v(out0) val=vlo rise=12 targ v(out0) val=vhi rise=12
+meas tran tf trig v(out0) val=vhi fall=12 targ v(out0) val=vlo fall=12
+meas tran tup when v(out0)=vmid rise=12
+meas tran tdown when v(out0)=vmid fall=12
+meas tran tdown2 when v(out0)=vmid fall=13
 if tr < 0
   let failures = failures + 1
 end
@@ -135,16 +142,35 @@ let out_fall_ps = tf * 1e12
 let duty_pct = (tdown - tup) * fc * 100
 print out_rise_ps out_fall_ps duty_pct
 
-* extremes of the outputs at Fc and at Fc/3
-meas tran vmax_fc max v(out) from=5n to=22.5n
-meas tran vmin_fc min v(out) from=5n to=22.5n
-meas tran vmax_fc3 max v(out3) from=5n to=22.5n
-meas tran vmin_fc3 min v(out3) from=5n to=22.5n
-let vmax_v = vmax_fc
-let vmin_v = vmin_fc
-let vmax_fc3_v = vmax_fc3
-let vmin_fc3_v = vmin_fc3
-print vmax_v vmin_v vmax_fc3_v vmin_fc3_v
+* final-gate edges of an Fc cell, 10 to 90%
+let gp_rise = -1
+let gp_fall = -1
+let gn_rise = -1
+let gn_fall = -1
+meas tran gp_rise trig v(xdrv0.gp) val=vlo rise=12 targ v(xdrv0.gp) val=vhi rise=12
+meas tran gp_fall trig v(xdrv0.gp) val=vhi fall=12 targ v(xdrv0.gp) val=vlo fall=12
+meas tran gn_rise trig v(xdrv0.gn) val=vlo rise=12 targ v(xdrv0.gn) val=vhi rise=12
+meas tran gn_fall trig v(xdrv0.gn) val=vhi fall=12 targ v(xdrv0.gn) val=vlo fall=12
+let gp_rise_ps = gp_rise * 1e12
+let gp_fall_ps = gp_fall * 1e12
+let gn_rise_ps = gn_rise * 1e12
+let gn_fall_ps = gn_fall * 1e12
+print gp_rise_ps gp_fall_ps gn_rise_ps gn_fall_ps
+
+* steady swing past the rails, Fc plate and held Fc/3 plates
+meas tran vmax_fc max v(out0) from=9.5628n to=19.3989n
+meas tran vmin_fc min v(out0) from=9.5628n to=19.3989n
+meas tran vmax_fc3 max v(out2) from=9.5628n to=19.3989n
+meas tran vmin_fc3 min v(out2) from=9.5628n to=19.3989n
+let past_fc_v = vmax_fc - vsupply
+if -vmin_fc > past_fc_v
+  let past_fc_v = -vmin_fc
+end
+let past_fc3_v = vmax_fc3 - vsupply
+if -vmin_fc3 > past_fc3_v
+  let past_fc3_v = -vmin_fc3
+end
+print vmax_fc vmin_fc vmax_fc3 vmin_fc3 past_fc_v past_fc3_v
 print failures
 .endc
 

@@ -1,0 +1,19 @@
+* Package and board supply
+
+* vdd and vss each reach the macro through two bond wires in parallel. The
+* board decouples the supply at the pins, and supply power is taken at the
+* source (vsup in the deck), ahead of the regulator's 0.05 ohm.
+.subckt txpa_package vsrc vdd vss
+rreg vsrc vboard 0.05
+
+* Board decoupling at the pins
+cboard vboard cb 10n
+rboard cb cbl 0.02
+lboard cbl 0 0.3n
+
+* Bond wires
+lvdd vboard vdd_w 0.5n
+rvdd vdd_w vdd 0.05
+lvss 0 vss_w 0.5n
+rvss vss_w vss 0.05
+.ends txpa_package
