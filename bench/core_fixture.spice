@@ -8,7 +8,7 @@
 
 * Supply through the package
 vsup vsrc 0 {vdd}
-xpkg vsrc vdd vss txpa_package
+xpkg vsrc vdd vss vddc vssc txpa_package
 
 .include bench/carrier.spice
 
@@ -36,6 +36,6 @@ vsel5 sel5 0 {s5*vdd}
 vsel6 sel6 0 {s6*vdd}
 vsel7 sel7 0 {s7*vdd}
 
-xcore vdd vss rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
+xcore vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 txpa_core
 xcomb txo0 txo1 txo2 out 0 txpa_combiner

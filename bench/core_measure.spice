@@ -5,7 +5,7 @@ set num_threads=1
 run
 * Check the clocks before div_rst_n
 * The divider is released at 10 ns only if clk and clkb already have 45 to 55% duty.
-let vmid = (v(vdd) + v(vss))/2
+let vmid = (v(vddc) + v(vssc))/2
 let clk_high = v(xcore.clk) gt vmid
 let clkb_high = v(xcore.clkb) gt vmid
 meas tran clk_duty avg clk_high from=5n to=9.371584n

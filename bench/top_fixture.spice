@@ -10,7 +10,7 @@
 .param tref=20n
 
 * Supply through the package, from the deck's vsup
-xpkg vsrc vdd vss txpa_package
+xpkg vsrc vdd vss vddc vssc txpa_package
 
 .include bench/carrier.spice
 
@@ -28,6 +28,6 @@ vmode5 mode5 0 {m5*vdd}
 vmode6 mode6 0 {m6*vdd}
 vmode7 mode7 0 {m7*vdd}
 
-xtop vdd vss rf_inp rf_inn ref_clk pd mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7
+xtop vdd vss vddc vssc rf_inp rf_inn ref_clk pd mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7
 + txo0 txo1 txo2 ready txpa_top
 xcomb txo0 txo1 txo2 out 0 txpa_combiner

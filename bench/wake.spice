@@ -14,7 +14,10 @@ vref ref_s 0 pulse(0 {vdd} 4n 1n 1n {tref/2-1n} {tref} 9)
 + v(xtop.xcore.d0_0) v(xtop.xcore.d0_1) v(xtop.xcore.d0_2) v(xtop.xcore.d0_3)
 + v(xtop.xcore.d1_0) v(xtop.xcore.d1_1) v(xtop.xcore.d1_2) v(xtop.xcore.d1_3)
 + v(xtop.xcore.d2_0) v(xtop.xcore.d2_1) v(xtop.xcore.d2_2) v(xtop.xcore.d2_3)
-.tran 10p 205n 0 20p
+* Loosen the truncation-error tolerance and cap the step below the shortest dead
+* time. Against a 10 ps cap at tt every row's figure moved within its bound.
+.options trtol=15
+.tran 10p 205n 0 15p
 
 .control
 set num_threads=1

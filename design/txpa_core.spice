@@ -1,11 +1,15 @@
 * txpa_core: input buffer, divider, twelve muxes and three banks
 
-.subckt txpa_core vdd vss rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
+.subckt txpa_core vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2
 
-* Clock path
-xbuf vdd vss rf_inp rf_inn awake clk clkb txpa_inbuf
-xdiv vdd vss clk clkb awake div_rst_n ret_rst_n fc_en drv_en fc ph0 ph1 ph2 en0 en1 en2 txpa_div3
+* Clock path, on its own supply pins
+* The drivers' current bounces the core's vss by about 0.3 V against the board
+* at each carrier edge, which shifted the AC-coupled buffer's trip points and
+* took the Fc duty to 38% at ss_cold; the clock path's pins carry only its own
+* few milliamps.
+xbuf vddc vssc rf_inp rf_inn awake clk clkb txpa_inbuf
+xdiv vddc vssc clk clkb awake div_rst_n ret_rst_n fc_en drv_en fc ph0 ph1 ph2 en0 en1 en2 txpa_div3
 
 * Cells: bank k takes ph_k and en_k, position p takes sel pair 2p, 2p+1 in every bank
 xmux0_0 vdd vss fc ph0 sel0 sel1 en0 awake pg0_0 ng0_0 txpa_shsmux
@@ -34,6 +38,12 @@ xarr2 vdd vss pg2_0 ng2_0 pg2_1 ng2_1 pg2_2 ng2_2 pg2_3 ng2_3
 rdamp vdd dec_g sky130_fd_pr__res_generic_m1 w=10 l=32
 xdec vss dec_g vss vss sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 + mult=5680 m=5680
+
+* Clock-path decoupling: 150 pF puts its resonance with the package near 410 MHz,
+* between Fc/3 and 2Fc/3, and 2 ohm holds its Q near 1.3.
+rdampc vddc decc_g sky130_fd_pr__res_generic_m1 w=10 l=160
+xdecc vssc decc_g vssc vssc sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ mult=946 m=946
 
 * Estimated wire loads
 * Mux to the array's gate pins, a few um each

@@ -231,3 +231,28 @@ ss_hot, no better than the gate delays. Shortening the non-overlap with the pres
 driver gave overlap (-10.6 ps at tt). Left for a third attempt: a turn-on slew set by
 a bias current, a lower on-resistance in the final stage, or skewing the edges of a
 bank's two Fc cells.
+
+Decoupling under the MIM units loaded the bottom plates
+-------------------------------------------------------
+The first drawn bank carried 14.7 pF of MOS capacitance under its MIM units. Their
+gates sat under the bottom plates and added about 50 fF to each driver output, on top
+of the final stage's own wiring, so the Fc/3 efficiency at ss_hot came to 14.73%
+extracted against the 15% row. Without them it is 15.41%, and the bank keeps about
+8 pF beside the drivers. The macro's decoupling is carried by the 1 nF in the core.
+
+Magic's finger merge wrote the wrong junction areas
+---------------------------------------------------
+signoff's extraction gives one device for each finger, 616 devices a bank, and a
+whole-circuit peak run took 469 CPU seconds instead of 160. Magic's own merge
+(``ext2spice merge aggressive``) wrote 3024 um2 of junction area on three of the four
+driver outputs instead of 63.5 um2, and the array bench gave 10.77 dBm instead of
+11.67 dBm. The array is now extracted finger by finger and merged by
+``layout/merge_fingers.py``, which groups parallel fingers of one size and keeps each
+net's total junction area. It gives 11.671 dBm against 11.664 dBm unmerged, in 3.4
+CPU seconds against 25.9.
+
+The supply pins at one end starved the far unit
+-----------------------------------------------
+The first bank took vdd and vss from labels at its left end, so unit 3 saw about
+1 ohm more supply resistance than unit 0 (hand estimate). The supplies now come up on
+met5 straps at every unit, and each unit sees about 0.4 ohm on vdd and 0.5 ohm on vss.

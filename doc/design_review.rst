@@ -145,11 +145,11 @@ found there and how each is covered now.
      - CI on a 2-core machine. The clean-clone run took 221 CPU minutes, about 115
        minutes on 2 cores against CI's 120, before extraction or any fault.
      - high
-     - The fc3, mixed and wake benches cap the step at 20 ps, each compared against
-       10 ps at tt and at the worst corner and sample within the bounds in the README.
-       The wake-up run ends 25 ns sooner, because the buffer settles in two reference
-       cycles instead of three. No mixed run is made without mismatch. The drawn array
-       is simulated from a finger-merged extraction.
+     - The wake-up run ends 25 ns sooner, because the buffer settles for two
+       reference cycles instead of three, and caps its step at 15 ps with a looser
+       truncation-error tolerance. The core benches keep their 10 ps cap: a cap must
+       stay below the 18 ps dead time at ff_hot, and 15 ps saved only 5 to 15% while
+       moving the fc3 spur at ss_hot 0.21 dB, past its bound (README). The drawn array is simulated from a finger-merged extraction.
      - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
        budget for each bench. The 110 CPU-minute target is not met; see the README.
    * - L2

@@ -89,39 +89,121 @@ cores were shared with other runs while they were measured, so the figures read 
 | wake | 1303 | 1409 |
 <!-- results: end -->
 
-In that run the rows bank_fc3 and bank_mixed were held at tt alone. The
-configuration now holds them at every corner, like the spur rows. A `signoff sim
-signoff/txpa.toml fc3 mixed` run of the same netlists with that configuration gave
-bank_fc3 -34.96 dBc (ss_hot, sample 4) and bank_mixed -44.49 dBc (ss_cold, sample 5),
-each the worst of 20 values, and spur figures equal to the CI run's.
-
-At peak the third carrier harmonic reaches the load at -10.8 dBc at tt and -10.0 dBc
-at ff_hot (peak bench, same run), because the combiner passes 3Fc. The radio's
+The spur and bank rows are judged on the nominal run and four mismatch samples at each
+corner. At peak the third carrier harmonic reaches the load 15 to 17 dB below the
+carrier (harm3_dbc of the peak bench), because the combiner passes 3Fc. The radio's
 harmonic filter is outside this IP.
 
-The block benches (`bench/blocks/`) gate no row, so `signoff run` does not run them.
-They are run by `make cputime`, at tt and ss_hot, and by `signoff sim` while you work.
+## Accuracy of the shortened runs
+
+CI's time was cut by changing the runs, never the corners, samples or rows. The wake-up
+run ends at 205 ns instead of 230 ns, because the buffer now settles for two reference
+cycles instead of three and the power-down checks read 10 to 20 ns after pd, and it
+caps its step at 15 ps with a truncation-error tolerance (trtol) of 15 instead of 7.
+The core benches run to 44 ns with a 10 ps cap, as before, because the retimed enable
+starts the banks up to 7 ns after `drv_en`. Each change was compared with the 10 ps run
+of the same netlist at tt and at the worst corner and sample of the last CI run, against
+bounds of 0.2 dB for power and for spurs above -45 dBc, 1 dB below -45 dBc, 0.3 points
+of efficiency, 2 ns of wake-up, 0.005 of h3_ratio and 20 mV of excursion. Every figure
+is in `doc/step_cap.csv`, typed from direct ngspice runs of the decks with the bank
+array on the schematic and before the clock path had its own supply pins.
+
+| run | setting | result against 10 ps | CPU s |
+|---|---|---|---|
+| wake, tt | 15 ps, trtol 15 | every row's figure within its bound | 1108 against 1524 |
+| mixed, tt | 20 ps | every figure within its bound | 156 against 169 |
+| mixed, tt | 15 ps | every figure within its bound, bank_dbc by 0.95 dB at -55 dBc | 160 |
+| mixed, tt | 15 ps, reltol 2e-3 | bank_dbc moved 1.3 dB at -55 dBc, outside | 117 |
+| fc3, ss_hot sample 4 | 20 ps | every figure within its bound | |
+| fc3, ss_hot sample 4 | 15 ps | spur_dbc moved 0.21 dB at -39 dBc, outside | 128 against 171 |
+| peak, tt | 15 ps, reltol 2e-3 | eff_pct moved 0.31 points, outside | 117 |
+
+In the wake-up run the lowest plate voltage of the whole record (vmin_v, printed only)
+is taken in the power-down transient after pd, and it moved from -0.61 V to -0.39 V.
+That extreme depends on the step in a 100 ps event, and no row holds it. The cap stays
+below the shortest edge that a figure depends on, the 18 ps mux dead time at ff_hot,
+so 20 ps is not used although it was within the bounds. The core runs' steps are set
+by the carrier's edges through the truncation-error control, so a larger cap saved
+only 5 to 15% there.
+
+## Supply and decoupling
+
+Every bench of the macro feeds it from `bench/package.spice`: a source with 0.05 ohm of
+regulator resistance, 10 nF of board decoupling at the pins, and two bond wires in
+parallel in each of vdd, vss, vddc and vssc (0.5 nH and 0.05 ohm a lead). Supply power
+is taken at the source. The clock path (buffer, divider and sequencer) has its own pins
+on the same supply, because the drivers' current bounces the core's vss by about 0.3 V
+against the board at every carrier edge. With one pair of pins that bounce moved the
+AC-coupled buffer's trip points and took the Fc duty to 38% at ss_cold. In the drawn
+macro the clock path's substrate taps must stay apart from the array's, for example with
+its NMOS in a deep n-well, because the substrate joins the two grounds. The macro's own decoupling is 1 nF of MOS capacitance in `txpa_core` behind
+a 0.4 ohm metal resistor, and about 8 pF a bank drawn beside the drivers in the array.
+The clock path has 150 pF behind 2 ohm, which puts its resonance near 410 MHz, between
+Fc/3 and 2Fc/3, with a Q near 1.3.
+The package inductance and the 1 nF resonate near 160 MHz, below Fc/3, and the resistor
+holds the Q near 2. Row ripple_peak holds the ripple on the macro's vdd against its vss
+to 100 mV. The 1 nF is about 0.13 mm2 of thin-oxide MOS capacitance that is not drawn
+yet. The block benches in `bench/blocks/`, `inbuf_start` and `inbuf_loop` feed their
+block from an ideal source, because a block alone has none of the macro's decoupling.
+
+MOS capacitors were first drawn under the MIM units too, 14.7 pF a bank. Their gates
+sat under the bottom plates and added about 50 fF to each plate, which cost 0.7 points
+of Fc/3 efficiency at ss_hot (14.73% against 15.41% extracted), so they were taken out.
+
+## Drawn bank array
+
+`layout/txpa_array.tcl` draws one bank with Magic's device generators: four drivers,
+eight MIM halves with each bottom plate straight to its driver, the decoupling, the
+vdd and vss straps, substrate taps and a guard ring around the final stages. The three
+banks use the same cell, so they match by construction, and the four units are
+identical in shape and surroundings, with dummies at the ends. The bank is 248.5 um by
+69.1 um (17,170 um2). `make layout` draws it, extracts it with capacitance only and
+merges each device's parallel fingers (`layout/merge_fingers.py`), because signoff's
+own extraction gives one device for every finger and made a whole-circuit run three
+times slower. `signoff/txpa_array.toml` holds DRC in Magic and KLayout, LVS against
+`design/txpa_array.spice` and row array_pout on the extracted array alone, and every
+row of `signoff/txpa.toml` simulates the extracted array in all three bank positions.
+
+vdd and vss come up on met5 in four and five pieces along the lower edge, which the
+level above must join. The extraction is capacitance only, so no run sees the straps'
+resistance. By hand estimate each unit sees about 0.4 ohm on vdd and 0.5 ohm on vss
+from its pins to its final stage, and every unit the same within 0.03 ohm. That adds
+about 0.45 ohm to each cell's 12 ohm switch, half the time on each side, so the four
+cells drive the primary's 25 ohm through 3.11 ohm instead of 3.0 ohm, and the peak
+output falls by about 0.03 dB. This too is a hand estimate. Each met5 strap carries one
+unit's current, 4.6 mA mean and 11.4 mA peak, 1.1 mA/um against the kit's 10.2 mA/um.
+
+Magic's extraction adds about 44 fF of met4-over-met3 capacitance inside each MIM half
+on top of the cap_mim_m3_1 model, so every extracted run counts the bank about 4.4% high
+(see `signoff/pending`).
+
+The three phase routes from the divider to the muxes are not drawn yet. They carry an
+equal 25 fF estimate in `txpa_core`, and a 20 fF difference moves a phase by about 9 ps,
+about -35 dBc, so they must be drawn matched when the macro is drawn.
 
 ## Power budget
 
-The plan's first-cut budget, set against block figures measured on the schematic at
-tt (1.8 V, 27 C). The block figures come from `signoff sim` runs of the block benches
-at commit f02a276 (`bench/blocks/driver_fc.spice` and `bench/inbuf_start.spice`); the
-whole-circuit figures are in the results table above.
+The plan's first-cut budget against block figures measured on the schematic at tt
+(1.8 V, 27 C) with `signoff sim` runs of the block benches. The whole-circuit figures
+are in the results table above.
 
 | item | budget | measured | from |
 |---|---|---|---|
-| one driver at Fc, chains and final gates | 2.5 mW | 2.17 mW | driver_fc: 3.09 mW for mux and driver, less 0.62 mW conduction and 0.30 mW mux |
-| final-stage conduction, one cell at Fc | | 0.62 mW | driver_fc, RMS current squared times the mean on-resistance |
-| final stage on-resistance | 10 to 12 ohm | 12.3 ohm (PMOS), 11.7 ohm (NMOS) | driver_fc |
-| input buffer | | 1.12 mW | inbuf_start |
-| divider | | 1.14 mW | inbuf_start |
-| buffer, divider and twelve muxes | 4 mW | 5.9 mW | the two above and twelve muxes at 0.30 mW each, from a split-supply copy of the driver_fc deck that is not committed |
-| power-down current at ff_hot | 20 uA | 5.2 uA | pd bench |
+| mux, one cell at Fc | | 0.364 mW | driver_fc (one bank, two cells at Fc, two at Fc/3) |
+| input buffer | | 1.00 mW | inbuf_start |
+| divider, with the enable retimers | | 1.23 mW | inbuf_start |
+| buffer, divider and twelve muxes | 4 mW | 6.6 mW | the three above |
+| power-down current at ff_hot | 20 uA | see pd_current above | pd bench |
 
-The fixed blocks are 1.9 mW over their first-cut share. The Fc/3 efficiency row still
-holds at every corner on the schematic, but this is the first lever once the array is
-extracted.
+The fixed blocks are 2.6 mW over their first-cut share, most of it in the twelve muxes.
+The mux dead time spans 18 to 75 ps over the corners against 30 to 60 ps (rising and
+falling gaps of 27.9 and 40.0 ps at tt, 45.0 and 75.0 at ss_hot, 41.2 and 73.1 at
+ss_cold, 18.1 and 23.0 at ff_hot), and the driver's Fc duty at the plate is 44.5 to
+47.9% against 48 to 52%. A gate-delay skew follows the ss-to-ff delay ratio of 2 to
+3.5, which is wider than the 2:1 window, and an RC delay tried in its place was no
+better (design notes). These three budgets stay open in `signoff/pending`. The Fc/3
+efficiency row is met with the extracted array, but with little margin at ss_hot, and
+the mux is the first lever.
 
 ## Getting started
 
@@ -133,16 +215,21 @@ SKY130 PDK under `$PDK_ROOT`. Two commands cover normal use:
 | `make demo` | builds the netlists and the sequencer, then runs the whole circuit at tt (the wake-up bench with the sequencer acting, and the mixed-code core bench) and prints their figures |
 | `make test` | what CI runs: builds everything from source, runs the sequencer smoke test and the measurement-script tests, then `signoff run` on each configuration in `signoff/` |
 
-`make cputime` reruns every bench at tt and ss_hot and records its CPU time in
-`doc/cputime.csv`, and `make results LABEL="..."` writes the table above from the last
-`signoff run`.
+`make layout` draws and extracts the bank array, and `make layout-png` redraws
+`doc/txpa_array.png`. `make cputime` reruns every bench of `doc/cpubudget.csv` at tt and
+ss_hot and records its CPU time in `doc/cputime.csv`. `make crossed` runs each block's
+shortest bench once at the crossed corners of `bench/crossed.toml` and records the
+figures in `doc/crossed_corners.csv`. `make results LABEL="..."` writes the table above
+from the last `signoff run` of both configurations.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff
-help`). It runs the benches in `bench/` at the corners of `signoff/txpa.limits.toml`
-and holds each figure to its limit. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
+help`). `signoff/txpa.toml` runs the benches in `bench/` at the corners of
+`signoff/txpa.limits.toml` and holds each figure to its limit. `signoff/txpa_array.toml`
+checks the drawn bank array: DRC, LVS, its extraction and row array_pout, with the
+limits of `signoff/txpa_array.limits.toml`. Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which also names every part of the specification that is not built
 yet.
 
@@ -150,18 +237,20 @@ yet.
 
 | port | direction | description |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C; the drivers and the muxes |
+| vddc, vssc | supply | the same supply on its own pins, for the input buffer, the divider and the sequencer |
 | rf_inp, rf_inn | input | differential 915 MHz carrier, AC-coupled inside |
 | ref_clk | input | 50 MHz reference clock |
 | pd | input | power-down, active high, asynchronous |
 | mode[7:0] | input | mode[2p+1:2p] sets position p: 00 off, 01 Fc, 10 Fc/3, 11 off; synchronous to ref_clk |
-| txo0, txo1, txo2 | output | bank outputs to the three primaries |
+| txo0, txo1, txo2 | output | bank outputs to the three primaries; they swing about 2 V either side of vss, so their pads need clamps that stay off in that range |
 | ready | output | high while the drivers are enabled with the current code |
 
 A code gives the carrier amplitude (n_Fc + n_Fc3/3)/4 of full scale. With pd released,
-the sequencer settles the input buffer for three reference cycles, releases the
-divider ring and then its retimers, and enables the drivers about 155 ns after pd
-falls. pd clears `drv_en` at once, which holds every bottom plate at vss, and clears
+the sequencer settles the input buffer for two reference cycles, releases the divider
+ring and then its retimers, and raises `drv_en` about 135 ns after pd falls. The divider
+retimes `drv_en` for each bank onto the falling edge of that bank's Fc/3 phase, so every
+cell starts with a whole pulse, one to two Fc/3 periods later. pd clears `drv_en` at once, which holds every bottom plate at vss, and clears
 the rest of the sequencer through a delay chain, so no reference clock is needed to
 power down. A mode change while transmitting holds the drivers off for two reference
 cycles and loads the new code on the middle edge.
@@ -171,10 +260,11 @@ cycles and loads the new code on the middle edge.
 | folder | contents |
 |---|---|
 | `design/` | xschem leaves with their symbols, and the SPICE levels above them (`txpa_array`, `txpa_core`, `txpa_top`) |
+| `layout/` | the Magic script of the bank array, its extraction script, the finger merge and the make rules |
 | `rtl/` | the wake-up sequencer in SystemVerilog and its synthesis script |
 | `tb/` | the sequencer's Icarus smoke run |
-| `bench/` | ngspice decks of every row, the block benches in `bench/blocks/`, and the combiner |
-| `tools/` | `tones.py` (the measurement script), `seq2spice.py` (gate netlist to SPICE), `cputime.py`, `results.py` |
-| `tests/` | tests of `tones.py`, with their input files in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes and the CPU-time record |
+| `bench/` | ngspice decks of every row, the block benches in `bench/blocks/`, the combiner, the package and the crossed-corner configuration |
+| `tools/` | `tones.py` (the measurement script), `seq2spice.py` (gate netlist to SPICE), `cputime.py`, `crossed.py`, `results.py`, `layout_png.py` |
+| `tests/` | tests of `tones.py` with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the design notes, the CPU-time and crossed-corner records and the layout picture |
