@@ -8,9 +8,10 @@ daybreak_txpa bank array, four cells at Fc into one combiner transformer
 .include bench/package.spice
 .options klu
 
-* Supply through the package
+* Supply through the board and one pin pair of the package
 vsup vsrc 0 {vdd}
-xpkg vsrc vdd vss txpa_package
+xboard vsrc vboard txpa_board
+xpkg vboard vdd vss txpa_leads
 
 * Gate drive like the mux's NOR outputs, on the macro supply
 * pg high turns the final PMOS on through the driver's three inverting stages.

@@ -1,24 +1,26 @@
 * Package and board supply
 
-* vdd and vss each reach the macro through two bond wires in parallel, and so
-* do vddc and vssc, the clock path's own pins on the same supply. The board
-* decouples the supply at the pins, and supply power is taken at the source
-* (vsup in the deck), ahead of the regulator's 0.05 ohm.
-.subckt txpa_package vsrc vdd vss vddc vssc
+* The board decouples the supply at the pins, and supply power is taken at the
+* source (vsup in the deck), ahead of the regulator's 0.05 ohm.
+.subckt txpa_board vsrc vboard
 rreg vsrc vboard 0.05
-
-* Board decoupling at the pins
 cboard vboard cb 10n
 rboard cb cbl 0.02
 lboard cbl 0 0.3n
+.ends txpa_board
 
-* Bond wires
+* One pin pair, two bond wires in parallel in each lead
+.subckt txpa_leads vboard vdd vss
 lvdd vboard vdd_w 0.5n
 rvdd vdd_w vdd 0.05
 lvss 0 vss_w 0.5n
 rvss vss_w vss 0.05
-lvddc vboard vddc_w 0.5n
-rvddc vddc_w vddc 0.05
-lvssc 0 vssc_w 0.5n
-rvssc vssc_w vssc 0.05
+.ends txpa_leads
+
+* The macro's two pin pairs on one supply
+* vdd and vss feed the drivers and the muxes, vddc and vssc the clock path.
+.subckt txpa_package vsrc vdd vss vddc vssc
+xboard vsrc vboard txpa_board
+xcore vboard vdd vss txpa_leads
+xclock vboard vddc vssc txpa_leads
 .ends txpa_package

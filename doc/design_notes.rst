@@ -256,3 +256,14 @@ The supply pins at one end starved the far unit
 The first bank took vdd and vss from labels at its left end, so unit 3 saw about
 1 ohm more supply resistance than unit 0 (hand estimate). The supplies now come up on
 met5 straps at every unit, and each unit sees about 0.4 ohm on vdd and 0.5 ohm on vss.
+
+Ground bounce moved the buffer's trip points
+--------------------------------------------
+With the package in place and one pair of supply pins, the first whole run with the
+extracted array gave 11.98 dBm at peak at ss_cold against the 14 dBm row. The drivers'
+current through the 0.5 nH vss lead moved the macro's vss between -0.34 and +0.45 V
+against the board at every carrier edge. The carrier reaches the AC-coupled buffer from
+the board, so the bounce shifted both inverters' trip points: clk and clkb were each
+high 55% of the time and fc 38%. The buffer, the divider and the sequencer now have
+their own vddc and vssc pins on the same supply, with 150 pF of their own decoupling,
+and the same run gives 14.07 dBm.

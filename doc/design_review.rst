@@ -212,3 +212,22 @@ found there and how each is covered now.
      - Every row of ``signoff/txpa.toml`` on the extracted array; ``signoff/txpa_array.toml``
        with DRC, LVS and row array_pout, and the planted layout fault
        ``tests/faults/array_mim_half.patch``.
+   * - A2
+     - Peak at ss_cold with the package. The drivers' current bounced the macro's
+       vss by about 0.3 V against the board at every carrier edge, which shifted the
+       AC-coupled buffer's trip points and took the Fc duty to 38%: 11.98 dBm against
+       14 dBm.
+     - high
+     - The buffer, the divider and the sequencer have their own supply pins (vddc,
+       vssc) with 150 pF of decoupling behind 2 ohm.
+     - ``peak`` at every corner (row pout_peak), with the package in every bench.
+   * - C1
+     - Corners beyond the locked four: slow and cold with fast passives, fast at the
+       low supply, fast with slow passives, skewed processes, slow at the high supply.
+     - medium
+     - Each block's shortest bench was run once at eight such crossings. Every block
+       works at each of them. The mux dead time and the driver's Fc duty miss the
+       plan's targets there as at the locked corners, and no crossing needed a row of
+       its own.
+     - ``make crossed`` with ``bench/crossed.toml``, recorded in
+       ``doc/crossed_corners.csv``.

@@ -39,6 +39,7 @@ def main():
     parser.add_argument("--config", default="bench/crossed.toml")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--output", default="doc/crossed_corners.csv")
+    parser.add_argument("--benches", help="rerun only these, with commas between them, keeping the other rows")
     arguments = parser.parse_args()
 
     with open(arguments.config, "rb") as handle:
@@ -47,10 +48,22 @@ def main():
     corners = [corner["name"] for corner in config["corner"]]
     print(f"crossed: {len(benches)} benches at {len(corners)} corners, {arguments.jobs} at a time", flush=True)
 
+    # Keep the recorded rows of the benches not rerun
+    kept = []
+    if arguments.benches:
+        chosen = arguments.benches.split(",")
+        unknown = [bench for bench in chosen if bench not in benches]
+        if unknown:
+            sys.exit(f"crossed: no bench {', '.join(unknown)} in {arguments.config}")
+        with open(arguments.output) as handle:
+            kept = [tuple(row.values()) for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                    if row["bench"] not in chosen]
+        benches = chosen
+
     # Run every bench once at every corner
     jobs = [(bench, corner) for bench in benches for corner in corners]
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(lambda job: run(arguments.config, *job), jobs))
+        results = kept + list(pool.map(lambda job: run(arguments.config, *job), jobs))
 
     # Write the record
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()

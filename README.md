@@ -13,15 +13,15 @@ technique follows Zhang and Chen, A Watt-Level Phase-Interleaved Multi-Subharmon
 Switching Digital Power Amplifier, Sections II.B and II.C.
 
 ```
- rf_inp/rf_inn --> txpa_inbuf --clk, clkb--> txpa_div3 --fc, ph0, ph1, ph2--+
-                        ^                        ^                          |
-                        | awake    div_rst_n, ret_rst_n, awake, fc_en       v
- ref_clk, pd,  --> txpa_seq --sel[7:0], drv_en, awake-------> 12 x txpa_shsmux
- mode[7:0]         (standard cells)                               | pg, ng
-                                                                  v
+ rf_inp/rf_inn --> txpa_inbuf --clk, clkb--> txpa_div3 --fc, ph0..2, en0..2--+
+                        ^                        ^                            |
+                        | awake    div_rst_n, ret_rst_n, fc_en, drv_en        v
+ ref_clk, pd,  --> txpa_seq --sel[7:0], awake-----------------> 12 x txpa_shsmux
+ mode[7:0]         (standard cells)                                 | pg, ng
+       buffer, divider and sequencer on vddc/vssc                   v
                                   3 x txpa_array = 4 x txpa_driver + txpa_capbank
-                                                                  | txo0, txo1, txo2
-                                                                  v
+                                  (drawn, on vdd/vss)               | txo0, txo1, txo2
+                                                                    v
                           combiner (test load, off the macro): three transformers,
                           secondaries in series with a tuning capacitor into 50 ohm
 ```
@@ -204,6 +204,23 @@ ss_cold, 18.1 and 23.0 at ff_hot), and the driver's Fc duty at the plate is 44.5
 better (design notes). These three budgets stay open in `signoff/pending`. The Fc/3
 efficiency row is met with the extracted array, but with little margin at ss_hot, and
 the mux is the first lever.
+
+## Crossed corners
+
+Each block's shortest bench was run once on the schematic, without mismatch, at eight
+crossings that the specification's ranges allow beyond the locked corners: slow and
+cold with fast passives, slow and hot with fast passives, fast at the low supply hot and
+cold, fast and hot with slow passives, the two skewed processes cold at the low supply,
+and slow and cold at the high supply (`make crossed`, `bench/crossed.toml`, recorded in
+`doc/crossed_corners.csv`). Every block works at every crossing. The input buffer
+settles in 8.7 to 16.4 ns with 87.8 degrees or more of loop phase margin, the divider
+leaves its illegal states within two carrier periods and keeps its phase steps within
+1.03 ps, and the bank array gives 10.14 dBm or more against the 9.23 dBm of
+array_pout. Only the plan's block targets that the locked corners miss already are
+missed here too: the mux dead time reaches 70.2 ps on the falling gap with fast
+passives at ss and falls to 17.0 ps on the rising gap at ff with slow passives, and the
+driver's Fc duty stays between 44.1 and 47.6%. Both stay open in `signoff/pending`, and
+no crossing is kept as a row of its own.
 
 ## Getting started
 
