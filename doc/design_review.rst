@@ -35,7 +35,10 @@ missing part is listed in ``signoff/pending``.
        outputs are ports of ``txpa_array``, so they stay probed after extraction.
      - ``fc3`` and ``mixed`` benches with five mismatch samples at every corner (rows
        bank_fc3, bank_mixed); ``tests/test_tones.py`` checks a 20 ps bank delay
-       against the phasor result. The planted phase-skew fault is not built yet.
+       against the phasor result. The planted phase-skew fault
+       (``tests/faults/div3_phase_late.patch``, one phase's output stage drawn at
+       L = 0.18 um) is caught by row phase_step on the short divider bench at every
+       corner.
    * - R3
      - pd while transmitting at ff_hot. If ``awake`` and ``drv_en`` fall together,
        both sides of every final stage open while each primary carries about 43 mA,

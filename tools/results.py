@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import glob
 import json
 import re
 import sys
@@ -11,6 +12,20 @@ from collections import defaultdict
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
+
+
+def drawn_cells(config):
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout") or cell.get("extracted")]
+
+
+def holds(run, bench, cell):
+    """Whether a run of the bench simulated the cell."""
+    for path in glob.glob(f"{run}/spec/{bench}/*/cells.spice")[:1]:
+        with open(path) as handle:
+            return any(line.lower().startswith(f".subckt {cell} ") for line in handle)
+    return False
 
 
 def load_rows(config):
@@ -89,10 +104,18 @@ def main():
             status[item["name"]] = item["status"]
             if item["status"] == "fail" and f"{name}:spec:{item['name']}" in pending:
                 status[item["name"]] = "open, in signoff/pending"
+        # Name the view: signoff calls a run with any cell left on the schematic a schematic run
+        drawn = drawn_cells(config)
         with open(f"{run}/spec/values.csv") as handle:
             for record in csv.DictReader(handle):
                 values[record["row"]].append((record["where"], float(record["value"])))
-                views[record["row"]].add(record["netlist"])
+                view = record["netlist"]
+                bench = next((row["figure"].split(".")[0] for row in rows if row["name"] == record["row"]), "")
+                if view == "schematic" and any(holds(run, bench, cell) for cell in drawn):
+                    view = f"extracted {', '.join(drawn)}, rest schematic"
+                elif view == "layout":
+                    view = "extracted"
+                views[record["row"]].add(view)
     print(f"results: {len(rows)} rows, {sum(map(len, values.values()))} values, {'; '.join(verdicts)}")
 
     # Tabulate each row's worst value
@@ -113,9 +136,11 @@ def main():
 
     block = [BEGIN,
              f"Written by tools/results.py from {arguments.label}; verdicts of that run: {'; '.join(verdicts)}.",
-             "'view' is the netlist that signoff simulated for the row: the extracted bank array with the",
-             "rest on the schematic, or the schematic alone. No figure comes from the model. 'where' is the",
-             "corner, with the mismatch sample where samples were drawn.", "", *table, "",
+             "'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the",
+             "extracted bank array in all three bank positions with every other block on the schematic, the",
+             "block benches are on the schematic, and array_pout is the extracted array alone. No figure comes",
+             "from the model.",
+             "'where' is the corner, with the mismatch sample where samples were drawn.", "", *table, "",
              *cpu_table(arguments.cputime), END]
 
     text = open(arguments.readme).read()

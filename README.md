@@ -33,27 +33,29 @@ over the corners and mismatch samples of one run. Rows that are not met are also
 listed, with their reason, in `signoff/pending`.
 
 <!-- results: begin -->
-Written by tools/results.py from the clean-clone CI run (bash .ci/run) of commit f02a276 on 2026-12-20, 44 minutes wall and 221 CPU minutes on 8 cores; verdict of that run: SIGNOFF OPEN.
-Every figure comes from the schematic (transistor-level SPICE with estimated wire loads); none
-is extracted yet and none comes from the model. 'where' is the corner, with the mismatch sample
-where samples were drawn.
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit 1008374 on 2026-12-20 for signoff/txpa.toml, and signoff/txpa_array.toml run alone in the same clone after it; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
+'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the
+extracted bank array in all three bank positions with every other block on the schematic, the
+block benches are on the schematic, and array_pout is the extracted array alone. No figure comes
+from the model.
+'where' is the corner, with the mismatch sample where samples were drawn.
 
 | row | figure | limit | worst | where | view | runs | status |
 |---|---|---|---|---|---|---|---|
-| pout_peak | peak.pout_dbm | >= 14 | 14.74 dBm | ss_cold | schematic | 4 | pass |
-| eff_peak | peak.eff_pct | >= 25 | 40.7 % | ff_hot | schematic | 4 | pass |
-| pdc_peak | peak.pdc_mw | <= 160 | 99.74 mW | tt | schematic | 1 | pass |
-| eff_fc3 | fc3.eff_pct | >= 15 | 17.94 % | ss_hot | schematic | 4 | pass |
-| eff_fc3_stretch (stretch) | fc3.eff_pct | >= 22 | 17.94 % | ss_hot | schematic | 4 | printed |
-| spur_fc3 | fc3.spur_dbc | <= -30 | -35.98 dBc | ss_hot sample 4 | schematic | 20 | pass |
-| spur_mixed | mixed.spur_dbc | <= -30 | -47.84 dBc | ss_hot sample 4 | schematic | 20 | pass |
-| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -35.98 dBc | ss_hot sample 4 | schematic | 20 | printed |
-| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -47.84 dBc | ss_hot sample 4 | schematic | 20 | printed |
-| wake | wake.wake_ns | <= 250 | 170.5 ns | ss_cold | schematic | 4 | pass |
-| pd_current | pd.idd_ua | <= 20 | 5.221 uA | ff_hot | schematic | 1 | pass |
-| function_tt | wake.pout_dbm | >= 10 | 12.92 dBm | tt | schematic | 1 | pass |
-| function | wake.pout_dbm | >= 10 | 11.47 dBm | ss_cold | schematic | 4 | pass |
-| inbuf_start | inbuf_start.settle_ns | <= 40 | 18.58 ns | ss_hot | schematic | 4 | pass |
+| pout_peak | peak.pout_dbm | >= 14 | 14.07 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| eff_peak | peak.eff_pct | >= 25 | 37.97 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pdc_peak | peak.pdc_mw | <= 160 | 98.19 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
+| eff_fc3 | fc3.eff_pct | >= 15 | 16.15 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| eff_fc3_stretch (stretch) | fc3.eff_pct | >= 22 | 16.15 % | ss_hot | extracted txpa_array, rest schematic | 4 | printed |
+| spur_fc3 | fc3.spur_dbc | <= -30 | -36.1 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_mixed | mixed.spur_dbc | <= -30 | -47.19 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -36.1 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
+| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -47.19 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | printed |
+| wake | wake.wake_ns | <= 250 | 154.1 ns | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pd_current | pd.idd_ua | <= 20 | 5.946 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
+| function_tt | wake.pout_dbm | >= 10 | 12.88 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
+| function | wake.pout_dbm | >= 10 | 11.12 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| inbuf_start | inbuf_start.settle_ns | <= 40 | 17.49 ns | ss_hot | schematic | 4 | pass |
 | inbuf_loop | inbuf_loop.pm_deg | >= 60 | 88.68 deg | ss_cold | schematic | 4 | pass |
 | model_peak | model.error_db | <= 0.5 | not measured |  |  | 0 | open, in signoff/pending |
 | model_sfdr | sfdr.error_db | <= 0.5 | not measured |  |  | 0 | open, in signoff/pending |
@@ -62,37 +64,73 @@ where samples were drawn.
 | seq_setup | seq_flow.setup_slack_ns | >= 0 | not measured |  |  | 0 | open, in signoff/pending |
 | seq_hold | seq_flow.hold_slack_ns | >= 0 | not measured |  |  | 0 | open, in signoff/pending |
 | seq_route | seq_flow.route_violations | <= 0 | not measured |  |  | 0 | open, in signoff/pending |
-| bank_fc3 | fc3.bank_dbc | <= -30 | -39.47 dBc | tt sample 4 | schematic | 5 | pass |
-| bank_mixed | mixed.bank_dbc | <= -30 | -49.69 dBc | tt sample 5 | schematic | 5 | pass |
-| h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.2957 | ss_hot | schematic | 4 | open, in signoff/pending |
-| h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.2772 | ff_hot | schematic | 4 | open, in signoff/pending |
-| pd_noclk | wake.awake_off_v | <= 0.1 | 0.001374 V | ff_hot | schematic | 4 | pass |
-| pd_order | wake.pd_order_ns | >= 2 | 3.592 ns | ff_hot | schematic | 4 | pass |
-| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.001384 V | ff_hot | schematic | 4 | pass |
-| h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.2771 | ff_hot | schematic | 4 | open, in signoff/pending |
+| bank_fc3 | fc3.bank_dbc | <= -30 | -36.14 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| bank_mixed | mixed.bank_dbc | <= -30 | -44.3 dBc | ss_cold sample 5 | extracted txpa_array, rest schematic | 20 | pass |
+| h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.333 | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.333 | tt | extracted txpa_array, rest schematic | 4 | pass |
+| pd_noclk | wake.awake_off_v | <= 0.1 | 0.001693 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_order | wake.pd_order_ns | >= 2 | 3.94 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.001868 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.3332 | tt sample 4 | extracted txpa_array, rest schematic | 20 | pass |
+| swing_fc3 | fc3.past_v | <= 0.2 | 0.599 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| swing_mixed | mixed.past_v | <= 0.2 | 0.2801 V | ff_hot sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.3929 V | ss_cold sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3353 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| ripple_peak | peak.ripple_mv | <= 100 | 59.31 mV | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| phase_step | div3_phase.phase_step_ps | <= 2 | 0.856 ps | ss_hot | schematic | 4 | pass |
+| array_pout | array.pout_dbm | >= 9.23 | 10.2 dBm | ss_hot | extracted | 4 | pass |
 
-CPU seconds of one run of each bench, from doc/cputime.csv (written by tools/cputime.py). The eight
-cores were shared with other runs while they were measured, so the figures read somewhat high.
+CPU seconds of one run of each bench against its budget, from doc/cputime.csv (written by
+tools/cputime.py). The runs column counts the bench's runs in one CI run.
 
-| bench | CPU s at ss_hot | CPU s at tt |
-|---|---|---|
-| peak | 118 | 143 |
-| pd | 96 | 130 |
-| pd_ramp | 109 | 113 |
-| inbuf_start | 79 | 73 |
-| inbuf_loop | 2 | 2 |
-| driver_fc | 104 | 93 |
-| shsmux_deadtime | 15 | 16 |
-| div3_start | 131 | 111 |
-| fc3 | 126 | 135 |
-| mixed | 132 | 142 |
-| wake | 1303 | 1409 |
+| bench | runs | budget s a run | CPU s at tt | CPU s at ss_hot |
+|---|---|---|---|---|
+| peak | 4 | 170 | 200 | 187 |
+| fc3 | 20 | 170 | 195 | 189 |
+| mixed | 20 | 170 | 200 | 194 |
+| wake | 4 | 1150 | 1207 | 1162 |
+| pd | 1 | 120 | 258 | 252 |
+| pd_ramp | 4 | 120 | 247 | 241 |
+| inbuf_start | 4 | 100 | 109 | 92 |
+| inbuf_loop | 4 | 3 | 3 | 3 |
+| div3_phase | 8 | 40 | 28 | 22 |
+| array | 4 | 5 | 13 | 15 |
 <!-- results: end -->
 
-The spur and bank rows are judged on the nominal run and four mismatch samples at each
-corner. At peak the third carrier harmonic reaches the load 15 to 17 dB below the
-carrier (harm3_dbc of the peak bench), because the combiner passes 3Fc. The radio's
-harmonic filter is outside this IP.
+The peak output with the extracted array is 14.07 dBm at ss_cold, 0.07 dB above the
+specification's 14 dBm, and the Fc/3 efficiency 16.15% at ss_hot, 1.15 points above its
+15%. The spur and bank rows are judged on five mismatch samples at each corner, and the
+fc3 bench also runs once without mismatch. At peak the third carrier harmonic reaches
+the load 14 to 28 dB below the carrier over the corners (harm3_dbc of the peak bench),
+because the combiner passes 3Fc. The radio's harmonic filter is outside this IP.
+
+Four project rows are not met: the bottom plates go past the macro's rails by up to
+0.60 V in steady state and 0.39 V after an enable (rows swing_fc3, swing_mixed,
+turnon_mixed and turnon_wake). The runts after each enable are gone since the enable is
+retimed; what is left is the overshoot of plates that float through the dead time or
+follow the top plate through a held switch. Two attempts at the final stage's edges
+failed (design notes), and the rows stay in `signoff/pending`. In the wake-up run the
+plates also dip to between -0.37 and -0.50 V against the board for a few hundred
+picoseconds after pd, while the held NMOS carries the primaries' ring-down current.
+Against the macro's own rails that is 0.22 to 0.26 V (off_past_v), and no row holds it.
+
+## CPU time
+
+The clean-clone run of `bash .ci/run` at commit 1008374 took 249 CPU minutes
+(14,924 s user and system, `/usr/bin/time`) and 38 minutes on 8 cores up to the end of
+`signoff/txpa.toml`. That is over the 110 CPU minutes this stage aimed at and over the
+project's limit of 150, so a 2-core machine would need about two hours and would miss
+CI's 120 minutes. The run then stopped at `signoff/txpa_array.toml` on a folder that a
+leftover process of an earlier, aborted run in the same path had written; that
+configuration was run alone in the same clone afterwards (see below). Each bench's runs
+and CPU budget are in `doc/cpubudget.csv`, and `doc/cputime.csv` holds one run of each
+at tt and ss_hot. Those were measured at commit 5492d4f while a whole CI run shared the
+cores, so they read high, and the budgets there add up to more than the run itself.
+
+The 24 fc3, 20 mixed and 4 peak runs take more than half of the time and the four wake-up
+runs about a third. The carrier's edges set the step of every run, so what is left to
+cut is work in each step: the twelve muxes are 504 of the core's 1,100 devices, and the
+sequencer adds 880 transistors to each wake-up run.
 
 ## Accuracy of the shortened runs
 
@@ -131,24 +169,28 @@ only 5 to 15% there.
 Every bench of the macro feeds it from `bench/package.spice`: a source with 0.05 ohm of
 regulator resistance, 10 nF of board decoupling at the pins, and two bond wires in
 parallel in each of vdd, vss, vddc and vssc (0.5 nH and 0.05 ohm a lead). Supply power
-is taken at the source. The clock path (buffer, divider and sequencer) has its own pins
-on the same supply, because the drivers' current bounces the core's vss by about 0.3 V
-against the board at every carrier edge. With one pair of pins that bounce moved the
+is taken at the source. The block benches in `bench/blocks/`, `inbuf_start` and
+`inbuf_loop` feed their block from an ideal source, because a block alone has none of
+the macro's decoupling.
+
+The macro's own decoupling is 1 nF of MOS capacitance in `txpa_core` behind a 0.4 ohm
+metal resistor, and about 8 pF a bank drawn beside the drivers in the array. The package
+inductance and the 1 nF resonate near 160 MHz, below Fc/3, and the resistor holds the Q
+near 2. Row ripple_peak holds the ripple on the macro's vdd against its vss to 100 mV.
+The 1 nF is about 0.13 mm2 of thin-oxide MOS capacitance that is not drawn yet.
+
+The clock path (buffer, divider and sequencer) has its own pins on the same supply,
+with 150 pF behind 2 ohm, which puts its resonance near 410 MHz, between Fc/3 and 2Fc/3,
+with a Q near 1.3. The drivers' current bounces the core's vss by about 0.3 V against
+the board at every carrier edge, and with one pair of pins that bounce moved the
 AC-coupled buffer's trip points and took the Fc duty to 38% at ss_cold. In the drawn
-macro the clock path's substrate taps must stay apart from the array's, for example with
-its NMOS in a deep n-well, because the substrate joins the two grounds. The macro's own decoupling is 1 nF of MOS capacitance in `txpa_core` behind
-a 0.4 ohm metal resistor, and about 8 pF a bank drawn beside the drivers in the array.
-The clock path has 150 pF behind 2 ohm, which puts its resonance near 410 MHz, between
-Fc/3 and 2Fc/3, with a Q near 1.3.
-The package inductance and the 1 nF resonate near 160 MHz, below Fc/3, and the resistor
-holds the Q near 2. Row ripple_peak holds the ripple on the macro's vdd against its vss
-to 100 mV. The 1 nF is about 0.13 mm2 of thin-oxide MOS capacitance that is not drawn
-yet. The block benches in `bench/blocks/`, `inbuf_start` and `inbuf_loop` feed their
-block from an ideal source, because a block alone has none of the macro's decoupling.
+macro the clock path's substrate taps must stay apart from the array's, for example
+with its NMOS in a deep n-well, because the substrate joins the two grounds.
 
 MOS capacitors were first drawn under the MIM units too, 14.7 pF a bank. Their gates
 sat under the bottom plates and added about 50 fF to each plate, which cost 0.7 points
-of Fc/3 efficiency at ss_hot (14.73% against 15.41% extracted), so they were taken out.
+of Fc/3 efficiency at ss_hot (14.73% against 15.41% extracted, in runs made before the
+clock path had its own pins), so they were taken out.
 
 ## Drawn bank array
 
