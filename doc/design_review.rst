@@ -154,7 +154,9 @@ found there and how each is covered now.
        stay below the 18 ps dead time at ff_hot, and 15 ps saved only 5 to 15% while
        moving the fc3 spur at ss_hot 0.21 dB, past its bound (README). The drawn array is simulated from a finger-merged extraction.
      - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
-       budget for each bench. The 110 CPU-minute target is not met; see the README.
+       budget for each bench in ``doc/cpubudget.csv``. Not fixed: the run took 249 CPU
+       minutes, over both the 110 aimed at and the project's 150, and the item stays in
+       ``signoff/pending``.
    * - L2
      - Mixed code: held Fc/3 plates reach 2.30 and -0.35 V in steady state at
        ff_hot, and runts after every enable take a plate to -0.57 V at tt.
