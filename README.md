@@ -118,11 +118,11 @@ Against the macro's own rails that is 0.22 to 0.26 V (off_past_v), and no row ho
 
 The clean-clone run of `bash .ci/run` at commit 1008374 took 249 CPU minutes
 (14,924 s user and system, `/usr/bin/time`) and 38 minutes on 8 cores up to the end of
-`signoff/txpa.toml`. That is over the 110 CPU minutes this stage aimed at and over the
+`signoff/txpa.toml`. That is over the 110 CPU minutes that were aimed at and over the
 project's limit of 150, so a 2-core machine would need about two hours and would miss
 CI's 120 minutes. The run then stopped at `signoff/txpa_array.toml` on a folder that a
 leftover process of an earlier, aborted run in the same path had written; that
-configuration was run alone in the same clone afterwards (see below). Each bench's runs
+configuration was run alone in the same clone afterwards (results above). Each bench's runs
 and CPU budget are in `doc/cpubudget.csv`, and `doc/cputime.csv` holds one run of each
 at tt and ss_hot. Those were measured at commit 5492d4f while a whole CI run shared the
 cores, so they read high, and the budgets there add up to more than the run itself.
