@@ -48,6 +48,12 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         measured = list(pool.map(lambda job: timed_run(*job), jobs))
 
+    # Keep the hand-added record of the clean-clone CI run
+    ci_lines = []
+    if os.path.exists(arguments.output):
+        with open(arguments.output) as handle:
+            ci_lines = [line for line in handle if line.startswith("# clean-clone run")]
+
     # Write the table with each bench's share of one CI run
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     total = sum(int(row["runs"]) * float(row["budget_s"]) for row in budget) / 60.0
@@ -60,6 +66,7 @@ def main():
         for index, row in enumerate(budget):
             writer.writerow([row["bench"], row["runs"], row["budget_s"]]
                             + measured[index * len(corners):(index + 1) * len(corners)])
+        handle.writelines(ci_lines)
     print(f"cputime: wrote {arguments.output}")
     return 1 if any("failed" in value for value in measured) else 0
 
