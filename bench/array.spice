@@ -10,8 +10,8 @@ daybreak_txpa bank array, four cells at Fc into one combiner transformer
 
 * Supply through the board and one pin pair of the package
 vsup vsrc 0 {vdd}
-xboard vsrc vboard txpa_board
-xpkg vboard vdd vss txpa_leads
+xboard vsrc vboard eboard txpa_board
+xpkg vboard vdd vss elead txpa_leads
 
 * Gate drive like the mux's NOR outputs, on the macro supply
 * pg high turns the final PMOS on through the driver's three inverting stages.

@@ -8,18 +8,20 @@
 
 * Supply through the package
 vsup vsrc 0 {vdd}
-xpkg vsrc vdd vss vddc vssc txpa_package
+xpkg vsrc vdd vss vddc vssc estore txpa_package
 
 .include bench/carrier.spice
 
 * Sequencer outputs in its order, as standard-cell drives
-* awake is high from the operating point, so the buffer starts biased. The
-* divider retimes drv_en onto each bank's phase, so the banks start 3 to 7 ns
-* after drv_en.
+* awake is high from the operating point, so the buffer starts biased; its
+* clocks settle within a few ns (at ss_cold clkb's duty is 54 to 55% at 2 ns
+* and 53% at 5 ns), and core_measure.spice checks them over the two carrier
+* periods before div_rst_n. The divider retimes drv_en onto each bank's phase,
+* so the banks start 3 to 7 ns after drv_en.
 vawake awake_s 0 {vdd}
-vdiv div_s 0 pulse(0 {vdd} 10n 100p 100p 1 2)
-vret ret_s 0 pulse(0 {vdd} 11n 100p 100p 1 2)
-vdrv drv_s 0 pulse(0 {vdd} 11.5n 100p 100p 1 2)
+vdiv div_s 0 pulse(0 {vdd} 6.5n 100p 100p 1 2)
+vret ret_s 0 pulse(0 {vdd} 7.5n 100p 100p 1 2)
+vdrv drv_s 0 pulse(0 {vdd} 8n 100p 100p 1 2)
 rawake awake_s awake 300
 rdiv div_s div_rst_n 300
 rret ret_s ret_rst_n 300

@@ -4,12 +4,13 @@
 set num_threads=1
 run
 * Check the clocks before div_rst_n
-* The divider is released at 10 ns only if clk and clkb already have 45 to 55% duty.
+* The divider is released at 6.5 ns only if clk and clkb already have 45 to 55% duty
+* over the two carrier periods before it.
 let vmid = (v(vddc) + v(vssc))/2
 let clk_high = v(xcore.clk) gt vmid
 let clkb_high = v(xcore.clkb) gt vmid
-meas tran clk_duty avg clk_high from=5n to=9.371584n
-meas tran clkb_duty avg clkb_high from=5n to=9.371584n
+meas tran clk_duty avg clk_high from=4.3n to=6.485792n
+meas tran clkb_duty avg clkb_high from=4.3n to=6.485792n
 let clk_duty_pct = 100*clk_duty
 let clkb_duty_pct = 100*clkb_duty
 print clk_duty_pct clkb_duty_pct
@@ -24,6 +25,7 @@ let isupply = -i(vsup)
 let vsupply = v(vsrc)
 let vddm = v(vdd)
 let vssm = v(vss)
+let estore = v(estore)
 let d0_0 = v(xcore.d0_0)
 let d0_1 = v(xcore.d0_1)
 let d0_2 = v(xcore.d0_2)
@@ -38,5 +40,5 @@ let d2_2 = v(xcore.d2_2)
 let d2_3 = v(xcore.d2_3)
 set wr_singlescale
 set wr_vecnames
-wrdata tones.dat vload isupply vsupply vddm vssm d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
+wrdata tones.dat vload isupply vsupply vddm vssm estore d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
 .endc

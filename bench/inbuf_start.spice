@@ -3,9 +3,10 @@
 .param tc=1.092896e-9
 .param tawake=5n
 
-* carrier, two 50 ohm legs starting at their mean
-vinp sp 0 PWL(0 0 50p 0.3 {tc/2-50p} 0.3 {tc/2+50p} -0.3 {tc-50p} -0.3 {tc+50p} 0.3) r=50p
-vinn sn 0 PWL(0 0 50p -0.3 {tc/2-50p} -0.3 {tc/2+50p} 0.3 {tc-50p} 0.3 {tc+50p} -0.3) r=50p
+* carrier, two 50 ohm legs starting at their mean: 100 ps trapezoids written as
+* clipped triangles, without a PWL's breakpoints (as in bench/carrier.spice)
+binp sp 0 v = 0.3*max(-1, min(1, {tc/200p}*0.636619772*asin(sin(6.283185307*time/{tc}))))
+binn sn 0 v = -0.3*max(-1, min(1, {tc/200p}*0.636619772*asin(sin(6.283185307*time/{tc}))))
 rinp sp rf_inp 50
 rinn sn rf_inn 50
 
@@ -48,7 +49,10 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp
 .control
 set num_threads=1
 save v(vdd) v(clk) v(clkb) v(awake) v(ph0) v(fc) i(vsup) i(vsupd)
-tran 10p 60n
+* Loosen the truncation-error tolerance and cap the step at 15 ps, as the core
+* benches do
+option trtol=15
+tran 10p 60n 0 15p
 
 * find awake edge
 let vs = v(vdd)[0]

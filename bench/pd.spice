@@ -8,7 +8,10 @@ vpd pd_s 0 {vdd}
 vref ref_s 0 pulse(0 {vdd} 2n 1n 1n {tref/2-1n} {tref})
 
 .save i(vsup) v(vsrc) v(xtop.awake) v(xtop.drv_en)
-.tran 10p 60n 0 50p
+* Nothing switches in power-down but the carrier at the input pins, so the
+* truncation error alone sets the step, capped at 200 ps
+.options trtol=15
+.tran 10p 60n 0 200p
 
 .control
 set num_threads=1

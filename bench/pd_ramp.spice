@@ -10,7 +10,10 @@ vsup vsrc 0 pwl(0 0 20n {vdd})
 vpd pd_s 0 pwl(0 0 20n {vdd})
 vref ref_s 0 0
 .save i(vsup) v(xtop.awake) v(xtop.drv_en)
-.tran 10p 60n 0 50p uic
+* Nothing switches in power-down but the carrier at the input pins, so the
+* truncation error alone sets the step, capped at 200 ps
+.options trtol=15
+.tran 10p 60n 0 200p uic
 
 .control
 set num_threads=1

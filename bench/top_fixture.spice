@@ -10,7 +10,7 @@
 .param tref=20n
 
 * Supply through the package, from the deck's vsup
-xpkg vsrc vdd vss vddc vssc txpa_package
+xpkg vsrc vdd vss vddc vssc estore txpa_package
 
 .include bench/carrier.spice
 

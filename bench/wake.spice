@@ -5,19 +5,20 @@ daybreak_txpa macro, wake-up and power-down with the sequencer acting
 .include bench/top_fixture.spice
 vsup vsrc 0 {vdd}
 
-* pd falls 0.5 ns after a ref_clk edge, the worst alignment, and rises again at
-* 185 ns, 10 ns after ref_clk has stopped low
-vpd pd_s 0 pwl(0 {vdd} 4.5n {vdd} 5.5n 0 184.5n 0 185.5n {vdd})
-vref ref_s 0 pulse(0 {vdd} 4n 1n 1n {tref/2-1n} {tref} 9)
+* pd falls 0.5 ns after a ref_clk edge, the worst alignment. ref_clk stops low
+* after its sixth pulse, whose edge enters RUN, and pd rises again at 131 ns,
+* 16 ns after ref_clk has stopped.
+vpd pd_s 0 pwl(0 {vdd} 4.5n {vdd} 5.5n 0 130.5n 0 131.5n {vdd})
+vref ref_s 0 pulse(0 {vdd} 4n 1n 1n {tref/2-1n} {tref} 6)
 
-.save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(xtop.awake) v(xtop.drv_en)
+.save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(xtop.awake) v(xtop.drv_en)
 + v(xtop.xcore.d0_0) v(xtop.xcore.d0_1) v(xtop.xcore.d0_2) v(xtop.xcore.d0_3)
 + v(xtop.xcore.d1_0) v(xtop.xcore.d1_1) v(xtop.xcore.d1_2) v(xtop.xcore.d1_3)
 + v(xtop.xcore.d2_0) v(xtop.xcore.d2_1) v(xtop.xcore.d2_2) v(xtop.xcore.d2_3)
 * Loosen the truncation-error tolerance and cap the step below the shortest dead
 * time. Against a 10 ps cap at tt every row's figure moved within its bound.
 .options trtol=15
-.tran 10p 205n 0 15p
+.tran 10p 151n 0 15p
 
 .control
 set num_threads=1
@@ -36,8 +37,8 @@ print pd_order_ns
 * The current in this window is mostly the floating bottom plates charging
 * through the final PMOS leakage (about 100 uA at ff_hot for some hundreds of ns),
 * so it is printed only; the settled current of this state is the pd bench's.
-meas tran awake_off_v max v(xtop.awake) from=195n to=205n
-meas tran idd_off avg i(vsup) from=195n to=205n
+meas tran awake_off_v max v(xtop.awake) from=141n to=151n
+meas tran idd_off avg i(vsup) from=141n to=151n
 let idd_off_ua = -idd_off*1e6
 print idd_off_ua
 
@@ -47,6 +48,7 @@ let isupply = -i(vsup)
 let vsupply = v(vsrc)
 let vddm = v(vdd)
 let vssm = v(vss)
+let estore = v(estore)
 let d0_0 = v(xtop.xcore.d0_0)
 let d0_1 = v(xtop.xcore.d0_1)
 let d0_2 = v(xtop.xcore.d0_2)
@@ -61,6 +63,6 @@ let d2_2 = v(xtop.xcore.d2_2)
 let d2_3 = v(xtop.xcore.d2_3)
 set wr_singlescale
 set wr_vecnames
-wrdata tones.dat vload isupply vsupply vddm vssm d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
+wrdata tones.dat vload isupply vsupply vddm vssm estore d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
 .endc
 .end

@@ -1,7 +1,6 @@
 // Wake-up sequencer
 
 module txpa_seq #(
-  parameter int BUF_CYCLES = 2,
   parameter int PD_DELAY_CELLS = 12
 ) (
   input  logic       ref_clk,
@@ -18,7 +17,6 @@ module txpa_seq #(
 
   typedef enum logic [2:0] {
     OFF   = 3'd0,
-    BUF   = 3'd1,
     DIV   = 3'd2,
     RET   = 3'd3,
     RUN   = 3'd4,
@@ -27,7 +25,6 @@ module txpa_seq #(
   } state_t;
 
   state_t     state, state_next;
-  logic [1:0] count;
   logic       pd_meta, pd_sync;
   logic       drv_en_q;
   logic       gate_en, gclk;
@@ -64,8 +61,7 @@ module txpa_seq #(
   always_comb begin
     state_next = state;
     case (state)
-      OFF:     if (!pd_sync) state_next = BUF;
-      BUF:     if (count == 2'(BUF_CYCLES - 1)) state_next = DIV;
+      OFF:     if (!pd_sync) state_next = DIV;
       DIV:     state_next = RET;
       RET:     state_next = RUN;
       RUN:     if (code != sel) state_next = HOLD1;
@@ -77,37 +73,39 @@ module txpa_seq #(
   end
 
   always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) begin
-      state <= OFF;
-      count <= '0;
-    end else begin
-      state <= state_next;
-      count <= (state == BUF && state_next == BUF) ? count + 2'd1 : 2'd0;
-    end
+    if (!rst_n) state <= OFF;
+    else        state <= state_next;
 
   // Register the outputs
   // sel loads only while drv_en is low and not on an edge where drv_en rises,
   // so a mux never passes a runt of the new code.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
-      awake     <= 1'b0;
       div_rst_n <= 1'b0;
       ret_rst_n <= 1'b0;
       drv_en_q  <= 1'b0;
       sel       <= '0;
       fc_en     <= 1'b0;
     end else begin
-      awake     <= state_next != OFF;
-      div_rst_n <= state_next != OFF && state_next != BUF;
-      ret_rst_n <= state_next != OFF && state_next != BUF && state_next != DIV;
+      div_rst_n <= state_next != OFF;
+      ret_rst_n <= state_next != OFF && state_next != DIV;
       drv_en_q  <= state_next == RUN;
-      if (state == BUF || state == DIV || state == HOLD1) begin
+      if (state == DIV || state == HOLD1) begin
         sel   <= code;
         fc_en <= |(code & 8'h55);
       end
     end
 
   assign drv_en = drv_en_q & ~pd;
+
+  // Start the buffer on pd's release
+  // awake only biases the buffer, lets the divider's clamps go and holds the
+  // bottom plates at vss, and the divider stays in reset until DIV, so awake
+  // rises as soon as pd falls. The buffer then settles through the synchroniser:
+  // DIV comes on the third ref_clk edge after pd's release, at least 40 ns
+  // later, against the buffer's 17.5 ns at worst. awake falls only once the
+  // delay chain has passed pd, after drv_en, with div_rst_n.
+  assign awake = div_rst_n | ~pd;
 
   // Buffer ready apart from drv_en
   sky130_fd_sc_hd__buf_1 u_ready (.A(drv_en), .X(ready));

@@ -72,6 +72,7 @@ def record(time, code="TTTT", load=None, **columns):
         "vsupply": np.full_like(time, VDD),
         "vddm": np.full_like(time, VDD),
         "vssm": np.zeros_like(time),
+        "estore": np.full_like(time, 12800.0),
     }
     data.update(cell_waves(time, code))
     data.update(columns)
@@ -79,7 +80,7 @@ def record(time, code="TTTT", load=None, **columns):
 
 
 def write(path, time, data):
-    names = ["time", "vload", "isupply", "vsupply", "vddm", "vssm"] + DRIVERS
+    names = ["time", "vload", "isupply", "vsupply", "vddm", "vssm", "estore"] + DRIVERS
     table = np.column_stack([time] + [data[name] for name in names[1:]])
     row = " ".join(["% .8e"] * len(names)) + " \n"
     header = "".join(f" {name:<15}" for name in names) + "\n"
@@ -137,6 +138,38 @@ def test_supply_power_and_efficiency(tmp_path, grid):
     figures = passes(write(tmp_path / "tones.dat", grid, data), "FFFF")
     assert figures["pdc_mw"] == pytest.approx(36.25, abs=0.01)
     assert figures["eff_pct"] == pytest.approx(100 * 10.0 / 36.25, abs=0.01)
+
+
+@pytest.mark.parametrize("extra", [0.01, -0.005])
+def test_stored_energy_is_not_supply_power(tmp_path, grid, extra):
+    # 20 mA reach the circuit; a further current charges (or discharges) the
+    # board's decoupling, whose stored energy estore (pJ) follows it exactly
+    isupply = np.full_like(grid, 0.02 + extra)
+    estore = 12800.0 + 1e12 * VDD * extra * grid
+    data = record(grid, "FFFF", isupply=isupply, estore=estore)
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "FFFF")
+    assert figures["pdc_mw"] == pytest.approx(36.0, abs=0.01)
+    assert figures["eff_pct"] == pytest.approx(100 * 10.0 / 36.0, abs=0.01)
+
+
+def test_stored_energy_ring_over_the_window(tmp_path, grid):
+    # A 92 MHz ring of the board's charge current, with the energy that it moves,
+    # over a window of three Fc/3 periods as the core benches take
+    omega = 2 * math.pi * 92e6
+    ring = 0.01 * np.sin(omega * grid)
+    estore = 12800.0 + 1e12 * VDD * 0.01 * (1 - np.cos(omega * grid)) / omega
+    data = record(grid, "FFFF", isupply=0.02 + ring, estore=estore)
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "FFFF", "--periods", "3")
+    assert figures["pdc_mw"] == pytest.approx(36.0, abs=0.01)
+
+    # Without the stored energy the ring reads as power: its mean over the window
+    stop = grid[-1]
+    start = stop - 3 * FC3
+    moved = 1e3 * VDD * 0.01 * (math.cos(omega * start) - math.cos(omega * stop)) / omega / (stop - start)
+    flat = record(grid, "FFFF", isupply=0.02 + ring)
+    figures = passes(write(tmp_path / "flat.dat", grid, flat), "FFFF", "--periods", "3")
+    assert abs(moved) > 0.3
+    assert figures["pdc_mw"] == pytest.approx(36.0 + moved, abs=0.01)
 
 
 @pytest.mark.parametrize("spur1, spur2", [(-35.0, -45.0), (-45.0, -35.0)])

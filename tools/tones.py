@@ -15,7 +15,7 @@ SETTLED_DB = 0.5
 SETTLED_DEG = 5.0
 RATIO_FLOOR = 1e-15
 DRIVERS = [f"d{bank}_{position}" for bank in range(3) for position in range(4)]
-COLUMNS = ["time", "vload", "isupply", "vsupply", "vddm", "vssm"] + DRIVERS
+COLUMNS = ["time", "vload", "isupply", "vsupply", "vddm", "vssm", "estore"] + DRIVERS
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -216,8 +216,12 @@ class Analysis:
         figures = {}
 
         load = phasors(time, self.load, start, stop, self.freqs)[0]
+        # Take the supply power at the source, less the change over the window of the
+        # energy stored in the board and the package (estore, pJ), so that their ring
+        # after turn-on does not count as power drawn
         power = record["vsupply"] * record["isupply"]
-        supply = mean(time, power, start, stop)
+        stored = 1e-12 * (np.interp(stop, time, record["estore"]) - np.interp(start, time, record["estore"]))
+        supply = mean(time, power, start, stop) - stored / (stop - start)
         vdd = mean(time, record["vsupply"], start, stop)
         if vdd <= 0.0:
             raise Failure(f"mean supply voltage is {vdd:.4g} V")
