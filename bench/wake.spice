@@ -5,11 +5,11 @@ daybreak_txpa macro, wake-up and power-down with the sequencer acting
 .include bench/top_fixture.spice
 vsup vsrc 0 {vdd}
 
-* pd falls 0.5 ns after a ref_clk edge, the worst alignment. ref_clk stops low
-* after its sixth pulse, whose edge enters RUN, and pd rises again at 131 ns,
-* 16 ns after ref_clk has stopped.
-vpd pd_s 0 pwl(0 {vdd} 4.5n {vdd} 5.5n 0 130.5n 0 131.5n {vdd})
-vref ref_s 0 pulse(0 {vdd} 4n 1n 1n {tref/2-1n} {tref} 6)
+* pd falls at 2 ns, 0.5 ns after a ref_clk edge, the worst alignment. ref_clk
+* stops low after its fifth pulse, whose edge enters RUN, and pd rises again at
+* 108 ns, 16 ns after ref_clk has stopped.
+vpd pd_s 0 pwl(0 {vdd} 1.5n {vdd} 2.5n 0 107.5n 0 108.5n {vdd})
+vref ref_s 0 pulse(0 {vdd} 1n 1n 1n {tref/2-1n} {tref} 5)
 
 .save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(xtop.awake) v(xtop.drv_en)
 + v(xtop.xcore.d0_0) v(xtop.xcore.d0_1) v(xtop.xcore.d0_2) v(xtop.xcore.d0_3)
@@ -18,7 +18,7 @@ vref ref_s 0 pulse(0 {vdd} 4n 1n 1n {tref/2-1n} {tref} 6)
 * Loosen the truncation-error tolerance and cap the step below the shortest dead
 * time. Against a 10 ps cap at tt every row's figure moved within its bound.
 .options trtol=15
-.tran 10p 151n 0 15p
+.tran 10p 128n 0 15p
 
 .control
 set num_threads=1
@@ -26,7 +26,7 @@ run
 
 * Check the power-down order
 * drv_en must fall with pd, awake only after the delay chain.
-meas tran supply avg v(vsrc) from=0 to=5n
+meas tran supply avg v(vsrc) from=0 to=1n
 let half = 0.5*supply
 meas tran drv_off when v(xtop.drv_en)=$&half fall=last
 meas tran awake_off when v(xtop.awake)=$&half fall=last
@@ -37,8 +37,8 @@ print pd_order_ns
 * The current in this window is mostly the floating bottom plates charging
 * through the final PMOS leakage (about 100 uA at ff_hot for some hundreds of ns),
 * so it is printed only; the settled current of this state is the pd bench's.
-meas tran awake_off_v max v(xtop.awake) from=141n to=151n
-meas tran idd_off avg i(vsup) from=141n to=151n
+meas tran awake_off_v max v(xtop.awake) from=118n to=128n
+meas tran idd_off avg i(vsup) from=118n to=128n
 let idd_off_ua = -idd_off*1e6
 print idd_off_ua
 

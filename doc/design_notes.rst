@@ -267,3 +267,65 @@ the board, so the bounce shifted both inverters' trip points: clk and clkb were 
 high 55% of the time and fc 38%. The buffer, the divider and the sequencer now have
 their own vddc and vssc pins on the same supply, with 150 pF of their own decoupling,
 and the same run gives 14.07 dBm.
+
+Supply power counted the board's ring
+-------------------------------------
+Supply power is taken at the source, ahead of the board's 10 nF. That capacitor, its
+0.3 nH and the regulator's 0.05 ohm ring at about 92 MHz with a time constant near
+9 ns after every turn-on. In the fc3 run at ss_hot the source power averaged over one
+Fc/3 period swung between 22.9 and 28.2 mW from 10 to 20 ns after the banks started,
+while the macro's own supply had settled within 1 mV. The 44 ns runs read their window
+6 to 26 ns after the last bank started, so their efficiencies carried up to 0.2 points
+of that ring (16.15% at ss_hot against 16.30% settled). ``bench/package.spice`` now
+gives the energy stored in the board capacitor, its inductance and the four leads, and
+``tools/tones.py`` takes its change over the window off the energy drawn from the
+source. The macro's own decoupling is not in that sum, so its settling still counts.
+
+The 44 ns core runs were read before they settled
+-------------------------------------------------
+The core runs analysed six Fc/3 periods that began 6 ns after the last bank started.
+Against the same netlist run to 60 ns and read over its last six periods, the worst
+spur (fc3 at ss_hot, sample 1) read -36.10 dBc against -35.76 dBc, and at tt sample 1
+-44.5 dBc against -42.5 dBc. The runs now release the divider at 6.5 ns and read two
+Fc/3 periods ending at 33.2 ns, which begin about 12 ns after the last bank starts;
+``doc/run_length.csv`` holds
+the three readings of each case. Spur and bank figures below -45 dBc keep moving by 1
+to 3 dB for tens of nanoseconds, in the old window as in the new one, and at tt the
+spur of sample 1 (-42 dBc) still reads about 1 dB off, outside its 0.2 dB bound; no
+such figure is within 6 dB of its limit.
+
+A repeating PWL carrier restarted the step at every corner
+----------------------------------------------------------
+ngspice takes every corner of a PWL source as a breakpoint, cuts the next step to a
+tenth and drops to first order there. The two carrier legs gave four corners a carrier
+period. The same 100 ps trapezoid is now a clipped triangle in a B source, which has
+none, and a core run takes about 10% less. A smooth tanh edge with the same 10 to 90%
+time saved as much; the trapezoid was kept because it is the source the plan names,
+so every figure keeps its stimulus.
+
+A 20 ps cap and a looser reltol moved the worst figures
+-------------------------------------------------------
+The mux dead time is 28 ps at 1.8 V and 41 ps at 1.62 V, so a 20 ps cap at those
+supplies keeps the step below it. Against the settled runs it moved the peak
+efficiency at ss_cold by 0.33 points and the worst spur (fc3 at ss_hot, sample 1) by
+0.36 dB, both outside their bounds, for 20% less CPU time. reltol 2e-3 moved the tt
+spurs by 1.4 dB at -42 dBc. Neither is used.
+
+The divider released at 4 ns saw clkb near 55%
+----------------------------------------------
+With the divider released at 4 ns, the clock check over the two periods before it
+read clkb's duty at 54 to 55% at ss_cold, while the buffer's bias was still settling,
+against the bench's 55% guard, so a mismatch sample could void the run. Released at
+6.5 ns it reads 52.4% at ss_cold.
+
+The buffer waited for the synchroniser
+--------------------------------------
+``awake`` rose only when the state left OFF, two reference cycles after pd's release,
+BUF then gave the buffer two more, and the retimers were released one cycle after the
+ring. ``awake`` now rises as soon as pd falls (it biases the buffer, lets the
+divider's clamps go and holds the bottom plates at vss, while the divider stays in
+reset), so the buffer settles during the synchroniser's two cycles: it has at least
+40 ns before ``div_rst_n`` against its 18.6 ns at worst. The sequencer then releases
+the ring and the retimers together, each synchronised on its own edge inside the
+divider, and raises ``drv_en`` one cycle later, so the order in which they start no
+longer reaches a driver. The wake-up run now ends at 128 ns instead of 205 ns.

@@ -18,7 +18,6 @@ module txpa_seq #(
   typedef enum logic [2:0] {
     OFF   = 3'd0,
     DIV   = 3'd2,
-    RET   = 3'd3,
     RUN   = 3'd4,
     HOLD1 = 3'd5,
     HOLD2 = 3'd6
@@ -62,8 +61,7 @@ module txpa_seq #(
     state_next = state;
     case (state)
       OFF:     if (!pd_sync) state_next = DIV;
-      DIV:     state_next = RET;
-      RET:     state_next = RUN;
+      DIV:     state_next = RUN;
       RUN:     if (code != sel) state_next = HOLD1;
       HOLD1:   state_next = HOLD2;
       HOLD2:   state_next = RUN;
@@ -78,25 +76,31 @@ module txpa_seq #(
 
   // Register the outputs
   // sel loads only while drv_en is low and not on an edge where drv_en rises,
-  // so a mux never passes a runt of the new code.
+  // so a mux never passes a runt of the new code: on the edge into DIV, and on
+  // the middle edge of HOLD.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       div_rst_n <= 1'b0;
-      ret_rst_n <= 1'b0;
       drv_en_q  <= 1'b0;
       sel       <= '0;
       fc_en     <= 1'b0;
     end else begin
       div_rst_n <= state_next != OFF;
-      ret_rst_n <= state_next != OFF && state_next != DIV;
       drv_en_q  <= state_next == RUN;
-      if (state == DIV || state == HOLD1) begin
+      if (state_next == DIV || state == HOLD1) begin
         sel   <= code;
         fc_en <= |(code & 8'h55);
       end
     end
 
   assign drv_en = drv_en_q & ~pd;
+
+  // Release the retimers with the ring
+  // The divider synchronises each reset on its own clock edge, and drv_en
+  // follows a whole reference cycle later, so the order in which the ring and
+  // the retimers start no longer reaches a driver. A kit buffer keeps the two
+  // pins on nets of their own.
+  sky130_fd_sc_hd__buf_1 u_ret (.A(div_rst_n), .X(ret_rst_n));
 
   // Start the buffer on pd's release
   // awake only biases the buffer, lets the divider's clamps go and holds the

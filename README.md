@@ -305,9 +305,11 @@ yet.
 | txo0, txo1, txo2 | output | bank outputs to the three primaries; they swing about 2 V either side of vss, so their pads need clamps that stay off in that range |
 | ready | output | high while the drivers are enabled with the current code |
 
-A code gives the carrier amplitude (n_Fc + n_Fc3/3)/4 of full scale. With pd released,
-the sequencer settles the input buffer for two reference cycles, releases the divider
-ring and then its retimers, and raises `drv_en` about 135 ns after pd falls. The divider
+A code gives the carrier amplitude (n_Fc + n_Fc3/3)/4 of full scale. When pd falls,
+`awake` rises at once and the input buffer settles while pd passes the sequencer's
+two-flop synchroniser; the sequencer then releases the divider ring and its retimers
+together, each synchronised on its own clock edge inside the divider, and raises
+`drv_en` one reference cycle later, 80 ns after pd falls at the worst alignment. The divider
 retimes `drv_en` for each bank onto the falling edge of that bank's Fc/3 phase, so every
 cell starts with a whole pulse, one to two Fc/3 periods later. pd clears `drv_en` at once, which holds every bottom plate at vss, and clears
 the rest of the sequencer through a delay chain, so no reference clock is needed to
