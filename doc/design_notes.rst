@@ -211,7 +211,7 @@ through its unit when the two Fc plates switch, and its 12 ohm switch lets it mo
 about R C dV/dt (12 ohm, 2 pF, 0.9 V in 90 ps, about 0.24 V). With all cells at Fc/3
 the four plates of a bank float together through the dead time at the falling Fc/3
 edge while the primary current charges them, from 1.69 to 1.93 V in about 100 ps at
-ss_hot, and a longer dead time makes it worse. Two attempts failed, and the rows
+ss_hot, and a longer dead time makes it worse. Three attempts failed, and the rows
 swing_fc3, swing_mixed, turnon_mixed and turnon_wake stay open:
 
 * Weaker turn-on pre-drivers (MNp3 16 to 8 um, MPn2 13.8 to 6.9 um) cut the mixed
@@ -224,13 +224,23 @@ swing_fc3, swing_mixed, turnon_mixed and turnon_wake stay open:
   setting the gate ramp, the plate edges still spread from 96 to 204 ps between ff_hot
   and ss_cold, because the final device's threshold and strength decide where on the
   ramp it turns on.
+* A shorter falling gap (third attempt, at the cause of the all-Fc/3 overshoot):
+  the ng delay inverter widened from 1.8 to 3.6 um and the ng NAND's pull-down from 2 to
+  3 um, which brings the NMOS on sooner after the PMOS turns off. In direct runs of the
+  clean-clone CI decks at commit 553a375 it cut swing_fc3 only from 0.599 to 0.545 V at
+  ss_cold and from 0.394 to 0.349 V at ss_hot, while the Fc/3 output fell by 0.2 to
+  0.3 dB, the Fc/3 efficiency at ss_hot from 16.27 to 15.70% and the peak efficiency at
+  ss_cold from 38.40 to 38.02%. The plates rise by the primary current over the bank's
+  plate capacitance for as long as both switches are off, and the gap cannot close
+  enough for 0.2 V before the two switches conduct together. The mux was left as it was.
 
 An RC non-overlap delay was tried for the dead time too. Its ramp crosses a gate
 threshold that moves with vdd and Vt, so it spanned 24 to 98 ps from ff_hot to
 ss_hot, no better than the gate delays. Shortening the non-overlap with the present
-driver gave overlap (-10.6 ps at tt). Left for a third attempt: a turn-on slew set by
-a bias current, a lower on-resistance in the final stage, or skewing the edges of a
-bank's two Fc cells.
+driver gave overlap (-10.6 ps at tt). Not tried yet: a turn-on slew set by a bias
+current, a lower on-resistance in the final stage (the drawn array would be redrawn),
+or skewing the edges of a bank's two Fc cells (which would cost the peak output about
+0.1 dB, more than its margin at ss_cold).
 
 Decoupling under the MIM units loaded the bottom plates
 -------------------------------------------------------
@@ -291,8 +301,8 @@ Fc/3 periods ending at 33.2 ns, which begin about 12 ns after the last bank star
 ``doc/run_length.csv`` holds
 the three readings of each case. Spur and bank figures below -45 dBc keep moving by 1
 to 3 dB for tens of nanoseconds, in the old window as in the new one, and at tt the
-spur of sample 1 (-42 dBc) still reads about 1 dB off, outside its 0.2 dB bound; no
-such figure is within 6 dB of its limit.
+spur of sample 1 (-42.5 dBc settled) still reads 1.3 dB off, outside its 0.2 dB bound;
+none of these figures is within 10 dB of its limit.
 
 A repeating PWL carrier restarted the step at every corner
 ----------------------------------------------------------
@@ -328,4 +338,6 @@ reset), so the buffer settles during the synchroniser's two cycles: it has at le
 40 ns before ``div_rst_n`` against its 18.6 ns at worst. The sequencer then releases
 the ring and the retimers together, each synchronised on its own edge inside the
 divider, and raises ``drv_en`` one cycle later, so the order in which they start no
-longer reaches a driver. The wake-up run now ends at 128 ns instead of 205 ns.
+longer reaches a driver. In the clean-clone CI run at 553a375 the wake-up takes 90.7
+ns at tt and 92.9 ns at worst (ss_hot), against 151.9 and 154.1 ns before at tt and
+ss_cold, and the wake-up run ends at 128 ns instead of 205 ns.

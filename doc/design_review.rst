@@ -96,12 +96,11 @@ missing part is listed in ``signoff/pending``.
      - CPU time. The plan's own figures came to 380 to 440 CPU minutes with the
        power-down run, the model's block simulations, the faults and the build.
      - medium
-     - Shorter core transients (40 ns) and wake-up run (230 ns), the budget restated
-       from measured figures.
+     - Shorter core transients (33.2 ns, two Fc/3 periods read) and wake-up run
+       (128 ns), the budget restated from measured figures (row L1).
      - The README lists the CPU time of every bench at tt and ss_hot, and each
-       bench's ``minutes`` follows from it. The clean-clone CI run took 221 CPU
-       minutes, 44 minutes on 8 cores, with the four wake-up runs (about 24 CPU
-       minutes each) as the longest path.
+       bench's ``minutes`` follows from it. The clean-clone CI run at 553a375 took
+       138.0 CPU minutes, 24 minutes on 8 cores.
    * - R10
      - At peak the third carrier harmonic reaches the load about 10 dB below the
        carrier, and no row covers it.
@@ -148,14 +147,17 @@ found there and how each is covered now.
      - CI on a 2-core machine. The clean-clone run took 221 CPU minutes, about 115
        minutes on 2 cores against CI's 120, before extraction or any fault.
      - high
-     - The wake-up run ends 25 ns sooner, because the buffer settles for two
-       reference cycles instead of three, and caps its step at 15 ps with a looser
-       truncation-error tolerance. The core benches keep their 10 ps cap: a cap must
-       stay below the 18 ps dead time at ff_hot, and 15 ps saved only 5 to 15% while
-       moving the fc3 spur at ss_hot 0.21 dB, past its bound (README). The drawn array is simulated from a finger-merged extraction.
+     - Every run made cheaper, never fewer corners, samples or rows: the carrier
+       without PWL breakpoints, core runs capped at 15 ps (below the 18 ps dead time
+       at ff_hot) with trtol 15, released at 6.5 ns and read over two Fc/3 periods
+       ending at 33.2 ns, with the supply power corrected for the energy the board
+       stores; power-down runs stepped by the truncation error; the sequencer wakes in
+       about 92 ns instead of 153 ns, so the wake-up run ends at 128 ns. Each change
+       was checked against the same netlist run to 60 ns (``doc/run_length.csv``).
      - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
-       budget for each bench in ``doc/cpubudget.csv``. Not fixed: the run took 249 CPU
-       minutes, over both the 110 aimed at and the project's 150, and the item stays in
+       budget for each bench in ``doc/cpubudget.csv``: 138.0 CPU minutes at commit
+       553a375, within the project's 150. Not met: the 110 aimed at, after three
+       recorded attempts (249, 151.5 and 138.0 minutes); the item stays in
        ``signoff/pending``.
    * - L2
      - Mixed code: held Fc/3 plates reach 2.30 and -0.35 V in steady state at
@@ -207,6 +209,16 @@ found there and how each is covered now.
      - low
      - The sheets are the sources, edited by hand, and the script is gone.
      - A reading of ``design/``.
+   * - L8
+     - Supply power at the source after turn-on. The board's 10 nF, its 0.3 nH and the
+       regulator's 0.05 ohm ring at about 92 MHz with a time constant near 9 ns, so
+       the power averaged over the 44 ns runs' window read the efficiencies up to
+       0.2 points low, and any shorter run would read them worse.
+     - medium
+     - ``bench/package.spice`` gives the energy stored in the board and the leads, and
+       ``tools/tones.py`` takes its change over the window off the source's energy.
+     - ``tests/test_tones.py`` (stored energy in both directions, a 92 MHz ring over a
+       short window); ``doc/run_length.csv`` against runs to 60 ns.
    * - A1
      - The extracted driver output carries about 200 fF of layout parasitic against the
        60 fF estimate, and signoff's extraction gives one device per finger, which made

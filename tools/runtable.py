@@ -33,6 +33,7 @@ def main(argv=None):
     parser.add_argument("--figure", action="append", required=True, help="figure name (repeatable)")
     parser.add_argument("--out", required=True)
     parser.add_argument("--note", default="", help="first comment line")
+    parser.add_argument("--match", help="keep only the cases that this setup's label has")
     arguments = parser.parse_args(argv)
 
     rows = []
@@ -51,6 +52,9 @@ def main(argv=None):
                     return 1
                 rows.append([bench, match.group("corner"), match.group("sample") or "nominal", label]
                             + [found.get(name, "") for name in arguments.figure])
+    if arguments.match:
+        cases = {tuple(row[:3]) for row in rows if row[3] == arguments.match}
+        rows = [row for row in rows if tuple(row[:3]) in cases]
     if not rows:
         print("runtable: no runs found", file=sys.stderr)
         return 1

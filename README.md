@@ -33,7 +33,7 @@ over the corners and mismatch samples of one run. Rows that are not met are also
 listed, with their reason, in `signoff/pending`.
 
 <!-- results: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit 1008374 on 2026-12-20 for signoff/txpa.toml, and signoff/txpa_array.toml run alone in the same clone after it; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit 553a375; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
 'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the
 extracted bank array in all three bank positions with every other block on the schematic, the
 block benches are on the schematic, and array_pout is the extracted array alone. No figure comes
@@ -42,20 +42,20 @@ from the model.
 
 | row | figure | limit | worst | where | view | runs | status |
 |---|---|---|---|---|---|---|---|
-| pout_peak | peak.pout_dbm | >= 14 | 14.07 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| eff_peak | peak.eff_pct | >= 25 | 37.97 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| pdc_peak | peak.pdc_mw | <= 160 | 98.19 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
-| eff_fc3 | fc3.eff_pct | >= 15 | 16.15 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
-| eff_fc3_stretch (stretch) | fc3.eff_pct | >= 22 | 16.15 % | ss_hot | extracted txpa_array, rest schematic | 4 | printed |
-| spur_fc3 | fc3.spur_dbc | <= -30 | -36.1 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| spur_mixed | mixed.spur_dbc | <= -30 | -47.19 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | pass |
-| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -36.1 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
-| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -47.19 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | printed |
-| wake | wake.wake_ns | <= 250 | 154.1 ns | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| pd_current | pd.idd_ua | <= 20 | 5.946 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
-| function_tt | wake.pout_dbm | >= 10 | 12.88 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
-| function | wake.pout_dbm | >= 10 | 11.12 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| inbuf_start | inbuf_start.settle_ns | <= 40 | 17.49 ns | ss_hot | schematic | 4 | pass |
+| pout_peak | peak.pout_dbm | >= 14 | 14.08 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| eff_peak | peak.eff_pct | >= 25 | 38.4 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pdc_peak | peak.pdc_mw | <= 160 | 96.77 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
+| eff_fc3 | fc3.eff_pct | >= 15 | 16.27 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| eff_fc3_stretch (stretch) | fc3.eff_pct | >= 22 | 16.27 % | ss_hot | extracted txpa_array, rest schematic | 4 | printed |
+| spur_fc3 | fc3.spur_dbc | <= -30 | -35.84 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_mixed | mixed.spur_dbc | <= -30 | -48.72 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -35.84 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
+| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -48.72 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
+| wake | wake.wake_ns | <= 250 | 92.9 ns | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_current | pd.idd_ua | <= 20 | 5.962 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
+| function_tt | wake.pout_dbm | >= 10 | 12.87 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
+| function | wake.pout_dbm | >= 10 | 11.11 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| inbuf_start | inbuf_start.settle_ns | <= 40 | 18.58 ns | ss_hot | schematic | 4 | pass |
 | inbuf_loop | inbuf_loop.pm_deg | >= 60 | 88.68 deg | ss_cold | schematic | 4 | pass |
 | model_peak | model.error_db | <= 0.5 | not measured |  |  | 0 | open, in signoff/pending |
 | model_sfdr | sfdr.error_db | <= 0.5 | not measured |  |  | 0 | open, in signoff/pending |
@@ -64,19 +64,19 @@ from the model.
 | seq_setup | seq_flow.setup_slack_ns | >= 0 | not measured |  |  | 0 | open, in signoff/pending |
 | seq_hold | seq_flow.hold_slack_ns | >= 0 | not measured |  |  | 0 | open, in signoff/pending |
 | seq_route | seq_flow.route_violations | <= 0 | not measured |  |  | 0 | open, in signoff/pending |
-| bank_fc3 | fc3.bank_dbc | <= -30 | -36.14 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| bank_mixed | mixed.bank_dbc | <= -30 | -44.3 dBc | ss_cold sample 5 | extracted txpa_array, rest schematic | 20 | pass |
-| h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.333 | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.333 | tt | extracted txpa_array, rest schematic | 4 | pass |
-| pd_noclk | wake.awake_off_v | <= 0.1 | 0.001693 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_order | wake.pd_order_ns | >= 2 | 3.94 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.001868 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| bank_fc3 | fc3.bank_dbc | <= -30 | -36.48 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| bank_mixed | mixed.bank_dbc | <= -30 | -44.77 dBc | ss_cold sample 5 | extracted txpa_array, rest schematic | 20 | pass |
+| h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | tt | extracted txpa_array, rest schematic | 4 | pass |
+| pd_noclk | wake.awake_off_v | <= 0.1 | 0.003131 V | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_order | wake.pd_order_ns | >= 2 | 4.25 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.002057 V | tt | extracted txpa_array, rest schematic | 4 | pass |
 | h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.3332 | tt sample 4 | extracted txpa_array, rest schematic | 20 | pass |
-| swing_fc3 | fc3.past_v | <= 0.2 | 0.599 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
-| swing_mixed | mixed.past_v | <= 0.2 | 0.2801 V | ff_hot sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.3929 V | ss_cold sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3353 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
-| ripple_peak | peak.ripple_mv | <= 100 | 59.31 mV | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| swing_fc3 | fc3.past_v | <= 0.2 | 0.5994 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| swing_mixed | mixed.past_v | <= 0.2 | 0.2709 V | ff_hot sample 3 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.39 V | ss_cold sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3345 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| ripple_peak | peak.ripple_mv | <= 100 | 32.73 mV | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
 | phase_step | div3_phase.phase_step_ps | <= 2 | 0.856 ps | ss_hot | schematic | 4 | pass |
 | array_pout | array.pout_dbm | >= 9.23 | 10.2 dBm | ss_hot | extracted | 4 | pass |
 
@@ -85,91 +85,128 @@ tools/cputime.py). The runs column counts the bench's runs in one CI run.
 
 | bench | runs | budget s a run | CPU s at tt | CPU s at ss_hot |
 |---|---|---|---|---|
-| peak | 4 | 170 | 200 | 187 |
-| fc3 | 20 | 170 | 195 | 189 |
-| mixed | 20 | 170 | 200 | 194 |
-| wake | 4 | 1150 | 1207 | 1162 |
-| pd | 1 | 120 | 258 | 252 |
-| pd_ramp | 4 | 120 | 247 | 241 |
-| inbuf_start | 4 | 100 | 109 | 92 |
+| peak | 4 | 105 | 115 | 106 |
+| fc3 | 24 | 100 | 112 | 103 |
+| mixed | 20 | 105 | 113 | 108 |
+| wake | 4 | 620 | 677 | 642 |
+| pd | 1 | 60 | 59 | 57 |
+| pd_ramp | 4 | 60 | 65 | 57 |
+| inbuf_start | 4 | 70 | 73 | 66 |
 | inbuf_loop | 4 | 3 | 3 | 3 |
-| div3_phase | 8 | 40 | 28 | 22 |
-| array | 4 | 5 | 13 | 15 |
+| div3_phase | 8 | 35 | 36 | 34 |
+| array | 4 | 16 | 16 | 16 |
 <!-- results: end -->
 
-The peak output with the extracted array is 14.07 dBm at ss_cold, 0.07 dB above the
-specification's 14 dBm, and the Fc/3 efficiency 16.15% at ss_hot, 1.15 points above its
+The peak output with the extracted array is 14.08 dBm at ss_cold, 0.08 dB above the
+specification's 14 dBm, and the Fc/3 efficiency 16.27% at ss_hot, 1.27 points above its
 15%. The spur and bank rows are judged on five mismatch samples at each corner, and the
 fc3 bench also runs once without mismatch. At peak the third carrier harmonic reaches
-the load 14 to 28 dB below the carrier over the corners (harm3_dbc of the peak bench),
+the load 14 to 27 dB below the carrier over the corners (harm3_dbc of the peak bench),
 because the combiner passes 3Fc. The radio's harmonic filter is outside this IP.
 
 Four project rows are not met: the bottom plates go past the macro's rails by up to
 0.60 V in steady state and 0.39 V after an enable (rows swing_fc3, swing_mixed,
 turnon_mixed and turnon_wake). The runts after each enable are gone since the enable is
 retimed; what is left is the overshoot of plates that float through the dead time or
-follow the top plate through a held switch. Two attempts at the final stage's edges
-failed (design notes), and the rows stay in `signoff/pending`. In the wake-up run the
-plates also dip to between -0.37 and -0.50 V against the board for a few hundred
+follow the top plate through a held switch. Three attempts failed (design notes: two
+at the final stage's edges, one at the falling dead time), and the rows stay in
+`signoff/pending`. In the wake-up run the
+plates also dip to between -0.22 and -0.40 V against the board for a few hundred
 picoseconds after pd, while the held NMOS carries the primaries' ring-down current.
-Against the macro's own rails that is 0.22 to 0.26 V (off_past_v), and no row holds it.
+Against the macro's own rails that is 0.25 to 0.34 V (off_past_v), and no row holds it.
 
 ## CPU time
 
-The clean-clone run of `bash .ci/run` at commit 1008374 took 249 CPU minutes
-(14,924 s user and system, `/usr/bin/time`) and 38 minutes on 8 cores up to the end of
-`signoff/txpa.toml`. That is over the 110 CPU minutes that were aimed at and over the
-project's limit of 150, so a 2-core machine would need about two hours and would miss
-CI's 120 minutes. The run then stopped at `signoff/txpa_array.toml` on a folder that a
-leftover process of an earlier, aborted run in the same path had written; that
-configuration was run alone in the same clone afterwards (results above). Each bench's runs
-and CPU budget are in `doc/cpubudget.csv`, and `doc/cputime.csv` holds one run of each
-at tt and ss_hot. Those were measured at commit 5492d4f while a whole CI run shared the
-cores, so they read high, and the budgets there add up to more than the run itself.
+The clean-clone run of `bash .ci/run` at commit 553a375 took 138.0 CPU minutes
+(8,283 s user and system, `/usr/bin/time`) and 23.8 minutes on 8 cores, both
+configurations included. That is within the project's limit of 150 CPU minutes, so a
+2-core machine needs about 70 minutes against CI's 120, but over the 110 that
+were aimed at, which would leave 40 for the model, the sequencer's flow and their
+faults; the item stays in `signoff/pending`. The run at commit 1008374 took 249 CPU
+minutes to the end of `signoff/txpa.toml` alone, and the run at 61d9940, with the cuts
+below but the old wake-up sequence, 151.5 minutes.
 
-The 24 fc3, 20 mixed and 4 peak runs take more than half of the time and the four wake-up
-runs about a third. The carrier's edges set the step of every run, so what is left to
-cut is work in each step: the twelve muxes are 504 of the core's 1,100 devices, and the
-sequencer adds 880 transistors to each wake-up run.
+| step | what changed | CI CPU minutes |
+|---|---|---|
+| commit 1008374 | 44 ns core runs with a 10 ps cap, 205 ns wake-up run | 249 (txpa only) |
+| commit 61d9940 | core runs: 15 ps cap with trtol 15, carrier without breakpoints, divider released at 6.5 ns, two Fc/3 periods ending at 33.2 ns, supply power less the stored-energy change; power-down runs set by the truncation error; wake-up: buffer biased on pd's release, BUF removed, run to 151 ns | 151.5 |
+| commit 553a375 | wake-up: retimers released with the ring and `drv_en` one cycle later, run to 128 ns | 138.0 |
+
+Each bench's runs and CPU budget are in `doc/cpubudget.csv`, and `doc/cputime.csv`
+holds one run of each at tt and ss_hot, measured after the CI run with four runs at a
+time. The 48 core runs now take about three fifths of the time and the four wake-up runs
+about a third. What is left to cut is work in each step: every device is evaluated
+at every step of about 13 ps, the twelve muxes are 504 of the core's 1,100 devices and
+the divider's enable retimers another 144, and the sequencer adds 992 transistors to
+each wake-up and power-down run.
 
 ## Accuracy of the shortened runs
 
-CI's time was cut by changing the runs, never the corners, samples or rows. The wake-up
-run ends at 205 ns instead of 230 ns, because the buffer now settles for two reference
-cycles instead of three and the power-down checks read 10 to 20 ns after pd, and it
-caps its step at 15 ps with a truncation-error tolerance (trtol) of 15 instead of 7.
-The core benches run to 44 ns with a 10 ps cap, as before, because the retimed enable
-starts the banks up to 7 ns after `drv_en`. Each change was compared with the 10 ps run
-of the same netlist at tt and at the worst corner and sample of the last CI run, against
-bounds of 0.2 dB for power and for spurs above -45 dBc, 1 dB below -45 dBc, 0.3 points
-of efficiency, 2 ns of wake-up, 0.005 of h3_ratio and 20 mV of excursion. Every figure
-is in `doc/step_cap.csv`, typed from direct ngspice runs of the decks with the bank
-array on the schematic and before the clock path had its own supply pins.
+CI's time was cut by changing the runs, never the corners, samples or rows:
 
-| run | setting | result against 10 ps | CPU s |
-|---|---|---|---|
-| wake, tt | 15 ps, trtol 15 | every row's figure within its bound | 1108 against 1524 |
-| mixed, tt | 20 ps | every figure within its bound | 156 against 169 |
-| mixed, tt | 15 ps | every figure within its bound, bank_dbc by 0.95 dB at -55 dBc | 160 |
-| mixed, tt | 15 ps, reltol 2e-3 | bank_dbc moved 1.3 dB at -55 dBc, outside | 117 |
-| fc3, ss_hot sample 4 | 20 ps | every figure within its bound | |
-| fc3, ss_hot sample 4 | 15 ps | spur_dbc moved 0.21 dB at -39 dBc, outside | 128 against 171 |
-| peak, tt | 15 ps, reltol 2e-3 | eff_pct moved 0.31 points, outside | 117 |
+- The carrier is the same 100 ps trapezoid, written as a clipped triangle in a B
+  source. A repeating PWL's corners are breakpoints, and ngspice restarts its step at a
+  tenth of its size at each of them, four times a carrier period.
+- The core runs cap the step at 15 ps, below the mux's shortest dead time (18 ps at
+  ff_hot), with a truncation-error tolerance (trtol) of 15 instead of 7, so that the
+  cap sets the step. They release the divider at 6.5 ns, once the buffer's clocks have
+  settled (clkb's duty at ss_cold is 54 to 55% at 2 ns and 52.4% over the check at
+  4.3 to 6.5 ns, against the bench's 55% guard), and read two Fc/3 periods ending at
+  33.2 ns, which begin about 12 ns after the last bank starts.
+- Supply power is still taken at the source, less the change over the window of the
+  energy stored in the board's decoupling and the package leads. The board's 10 nF
+  rings with its own inductance at about 92 MHz for tens of nanoseconds after each
+  turn-on, and without that term the 44 ns runs read the efficiency up to 0.2 points
+  low.
+- The power-down runs let the truncation error set the step, capped at 200 ps; nothing
+  switches there but the carrier at the input pins.
+- The wake-up run follows the sequencer, which now wakes in 91 to 93 ns instead of 151
+  to 154 ns (design notes), and reads two Fc/3 periods before pd.
 
-In the wake-up run the lowest plate voltage of the whole record (vmin_v, printed only)
-is taken in the power-down transient after pd, and it moved from -0.61 V to -0.39 V.
-That extreme depends on the step in a 100 ps event, and no row holds it. The cap stays
-below the shortest edge that a figure depends on, the 18 ps mux dead time at ff_hot,
-so 20 ps is not used although it was within the bounds. The core runs' steps are set
-by the carrier's edges through the truncation-error control, so a larger cap saved
-only 5 to 15% there.
+Each change was compared at tt and at the worst corner and sample of the last CI run,
+against bounds of 0.2 dB for power and for spurs above -45 dBc, 1 dB below -45 dBc,
+0.3 points of efficiency, 2 ns of wake-up, 0.005 of h3_ratio and 20 mV of excursion.
+The reference is the same netlist and stimulus run to 60 ns and read over its last six
+Fc/3 periods ("settled"), because the 44 ns runs were not settled themselves.
+`doc/run_length.csv` (written by `tools/runtable.py`) holds every figure of the 44 ns
+runs at commit c078906 ("before", from separate `signoff sim` runs), of the clean-clone
+CI run at 553a375 ("after") and of the settled runs, for fc3 at tt and ss_hot and mixed
+at ss_cold and ff_hot with samples 1 and 2, and peak at tt and ss_cold. The step-cap
+comparisons made before the array was drawn are kept in `doc/step_cap.csv`.
+
+| case | figure | before | after | settled |
+|---|---|---|---|---|
+| fc3, ss_hot, sample 1 (worst spur_fc3 and bank_fc3) | spur_dbc | -36.10 | -35.84 | -35.76 |
+| | bank_dbc | -36.14 | -36.48 | -36.39 |
+| fc3, ss_hot (worst eff_fc3) | eff_pct | 16.15 | 16.27 | 16.30 |
+| fc3, tt, sample 1 | spur_dbc | -44.48 | -43.82 | -42.48 |
+| | bank_dbc | -40.54 | -41.82 | -40.78 |
+| peak, ss_cold (worst pout_peak) | pout_dbm | 14.07 (CI run of 1008374) | 14.083 | 14.091 |
+| peak, tt | eff_pct | 44.02 | 44.59 | 44.34 |
+| mixed, ss_cold, sample 1 (worst turnon_mixed) | turnon_past_v | 0.393 | 0.390 | 0.390 |
+| mixed, ff_hot, sample 1 | past_v | 0.280 | 0.268 | 0.268 |
+| | eff_pct | 28.64 | 28.84 | 28.68 |
+
+Every figure of the new runs is within its bound of the settled one except the spur and
+bank residue at tt sample 1 (-42.5 and -40.8 dBc settled), 1.3 and 1.0 dB off against
+0.2 dB, which the 44 ns runs read 2.0 and 0.2 dB off. At tt these small residues also
+moved by 1.4 dB with reltol 2e-3 instead of 1e-3, so they carry about 1 dB of numerical
+uncertainty in any window. Spur and bank figures below -50 dBc move by several dB with
+the window in either run and are not resolved; none is within 15 dB of its limit. Two
+other cuts were measured and not used: a 20 ps cap at 1.8 and 1.62 V (dead time 28 and
+41 ps there) moved the peak efficiency at ss_cold by 0.33 points and the worst spur by
+0.36 dB, and reltol 2e-3 moved the tt spurs by 1.4 dB. In the wake-up run at tt and
+ss_cold the output moved by 0.003 and 0.007 dB, h3_ratio by at most 0.0001 and the
+turn-on excursion by at most 0.0008 V against the run at commit c078906, and the
+wake-up time by the sequencer's change.
 
 ## Supply and decoupling
 
 Every bench of the macro feeds it from `bench/package.spice`: a source with 0.05 ohm of
 regulator resistance, 10 nF of board decoupling at the pins, and two bond wires in
 parallel in each of vdd, vss, vddc and vssc (0.5 nH and 0.05 ohm a lead). Supply power
-is taken at the source. The block benches in `bench/blocks/`, `inbuf_start` and
+is taken at the source, less the change over the analysis window of the energy stored
+in the board's decoupling and the leads, which the package model gives as a voltage. The block benches in `bench/blocks/`, `inbuf_start` and
 `inbuf_loop` feed their block from an ideal source, because a block alone has none of
 the macro's decoupling.
 
