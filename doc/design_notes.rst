@@ -341,3 +341,38 @@ divider, and raises ``drv_en`` one cycle later, so the order in which they start
 longer reaches a driver. In the clean-clone CI run at 553a375 the wake-up takes 90.7
 ns at tt and 92.9 ns at worst (ss_hot), against 151.9 and 154.1 ns before at tt and
 ss_cold, and the wake-up run ends at 128 ns instead of 205 ns.
+
+The plan's block budgets are missed
+-----------------------------------
+Three block targets of the plan are not met; the rows that they protect are. Figures
+from ``driver_fc`` and ``shsmux_deadtime`` (schematic, ``signoff sim`` at commit
+99e8400) and the power budget in the README.
+
+* Driver duty at the bottom plate: 46.5% at tt, 44.9% at ss_hot, 44.5% at ss_cold and
+  47.9% at ff_hot against 48 to 52%. The plate falls more slowly than it rises (102
+  against 84 ps at tt, 221 against 122 ps at ss_cold), because the NMOS gate rises later
+  and more slowly than the PMOS gate falls (163 against 101 ps at tt, 203 against
+  105 ps at ss_cold) and the falling gap is the longer one (40 against 28 ps at tt, 73
+  against 41 ps at ss_cold). A stronger NMOS pre-driver and a shorter falling gap would
+  centre it, but both speed up the plate's edges, which raises the held-plate
+  excursion (swing_mixed), and the shorter gap alone cost 0.6 points of Fc/3
+  efficiency at ss_hot in the third excursion attempt above. Not attempted as such.
+* Mux dead time: 18 to 75 ps against 30 to 60 ps (entries above).
+* Fixed blocks: 6.6 mW at tt against 4 mW (buffer 1.00, divider 1.23, twelve muxes
+  0.364 each). The muxes alone draw 4.4 mW, each switching its own 42 devices and the
+  driver's first stage at Fc; 4 mW in all would leave about 0.15 mW a mux. Not
+  attempted: the Fc/3 efficiency that the budget protects holds 1.27 points above its
+  row at ss_hot with the extracted array.
+
+The -40 dBc spur stretch is missed on the 2Fc/3 tone
+----------------------------------------------------
+In the clean-clone CI run at 553a375 the stretch row spur_fc3_stretch is missed in 5
+of 20 samples (ss_hot samples 1 and 3, ss_cold samples 1 to 3), at worst -35.8 dBc
+(ss_hot, sample 1), and every miss is the 2Fc/3 tone: the Fc/3 tone of those samples is
+at -61 dBc or below. Their bank phase steps are at most 0.70 degrees and their amplitude
+errors at most 0.10%, which keep the Fc/3 residue low; the 2Fc/3 residue comes from bank-to-bank differences in the Fc/3 duty, the rise
+minus the fall of each bank's phase. In each bank the rising edge of ph_k comes from
+the ring stage q_k and the falling edge from the retimer r_k, so the mismatch of those
+two stages and of the phase's OR and output stages moves the two edges apart, and the
+combiner takes only 3 dB off 2Fc/3. Those are the devices to size for the stretch row;
+they are not resized yet.

@@ -124,7 +124,11 @@ configurations included. That is within the project's limit of 150 CPU minutes, 
 were aimed at, which would leave 40 for the model, the sequencer's flow and their
 faults; the item stays in `signoff/pending`. The run at commit 1008374 took 249 CPU
 minutes to the end of `signoff/txpa.toml` alone, and the run at 61d9940, with the cuts
-below but the old wake-up sequence, 151.5 minutes.
+below but the old wake-up sequence, 151.5 minutes. A second clean-clone run of the same
+design, at commit 99e8400 (records only), took 153.1 CPU minutes (9,189 s) and 26.3
+minutes: its signoff stage ran 12% longer on the wall clock too (1,405 s against
+1,255 s), so the machine was slower, and the CPU time of one CI run moves by about 10%
+from run to run here. The project's 150 is therefore not held with any margin.
 
 | step | what changed | CI CPU minutes |
 |---|---|---|
@@ -280,9 +284,11 @@ falling gaps of 27.9 and 40.0 ps at tt, 45.0 and 75.0 at ss_hot, 41.2 and 73.1 a
 ss_cold, 18.1 and 23.0 at ff_hot), and the driver's Fc duty at the plate is 44.5 to
 47.9% against 48 to 52%. A gate-delay skew follows the ss-to-ff delay ratio of 2 to
 3.5, which is wider than the 2:1 window, and an RC delay tried in its place was no
-better (design notes). These three budgets stay open in `signoff/pending`. The Fc/3
-efficiency row is met with the extracted array, but with little margin at ss_hot, and
-the mux is the first lever.
+better (design notes). The duty follows a plate that falls more slowly than it rises,
+and centring it would speed up the plate's edges, which raises the held-plate
+excursion. These three budgets stay open in `signoff/pending`, with why not in the
+design notes. The Fc/3 efficiency row that they protect is met with the extracted
+array, 1.27 points above its limit at ss_hot, and the mux is the first lever.
 
 ## Crossed corners
 
