@@ -156,8 +156,8 @@ found there and how each is covered now.
        was checked against the same netlist run to 60 ns (``doc/run_length.csv``).
      - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
        budget for each bench in ``doc/cpubudget.csv``: 138.0 CPU minutes at commit
-       553a375, and 153.1 for a second run of the same design at 99e8400 on a slower
-       machine state. Not met: the 110 aimed at, after three recorded attempts (249,
+       553a375, 153.1 for a second run of the same design at 99e8400 on a slower
+       machine state, and 139.5 at e91466a. Not met: the 110 aimed at, after three recorded attempts (249,
        151.5 and 138.0 minutes), and the project's 150 is held without margin; the
        item stays in ``signoff/pending``.
    * - L2

@@ -120,15 +120,17 @@ Against the macro's own rails that is 0.25 to 0.34 V (off_past_v), and no row ho
 The clean-clone run of `bash .ci/run` at commit 553a375 took 138.0 CPU minutes
 (8,283 s user and system, `/usr/bin/time`) and 23.8 minutes on 8 cores, both
 configurations included. That is within the project's limit of 150 CPU minutes, so a
-2-core machine needs about 70 minutes against CI's 120, but over the 110 that
+2-core machine needs 70 to 77 minutes against CI's 120, but over the 110 that
 were aimed at, which would leave 40 for the model, the sequencer's flow and their
 faults; the item stays in `signoff/pending`. The run at commit 1008374 took 249 CPU
 minutes to the end of `signoff/txpa.toml` alone, and the run at 61d9940, with the cuts
 below but the old wake-up sequence, 151.5 minutes. A second clean-clone run of the same
 design, at commit 99e8400 (records only), took 153.1 CPU minutes (9,189 s) and 26.3
 minutes: its signoff stage ran 12% longer on the wall clock too (1,405 s against
-1,255 s), so the machine was slower, and the CPU time of one CI run moves by about 10%
-from run to run here. The project's 150 is therefore not held with any margin.
+1,255 s), so the machine was slower. A third run, at commit e91466a (records and the
+print of the open items only), took 139.5 CPU minutes (8,368 s) and 23.3 minutes. The
+CPU time of one CI run thus moves by about 10% from run to run here, and the project's
+150 is held without margin.
 
 | step | what changed | CI CPU minutes |
 |---|---|---|
