@@ -22,6 +22,7 @@ vawake awake_s 0 {vdd}
 vdiv div_s 0 pulse(0 {vdd} 6.5n 100p 100p 1 2)
 vret ret_s 0 pulse(0 {vdd} 7.5n 100p 100p 1 2)
 vdrv drv_s 0 pulse(0 {vdd} 8n 100p 100p 1 2)
+
 rawake awake_s awake 300
 rdiv div_s div_rst_n 300
 rret ret_s ret_rst_n 300
@@ -41,3 +42,15 @@ vsel7 sel7 0 {s7*vdd}
 xcore vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 txpa_core
 xcomb txo0 txo1 txo2 out 0 txpa_combiner
+
+* Run to 33.2 ns: tools/tones.py reads the last two Fc/3 periods (--periods 2 in
+* signoff/txpa.toml), which begin about 12 ns after the last bank starts. The step
+* is capped below the mux's shortest dead time, 18 ps at ff_hot, with a loose
+* truncation-error tolerance so that the cap sets it.
+.options trtol=15
+.tran 10p 33.2n 0 15p
+
+* The nodes that bench/core_measure.spice writes for tools/tones.py
+.save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(vddc) v(vssc) v(xcore.clk) v(xcore.clkb)
++ v(xcore.d0_0) v(xcore.d0_1) v(xcore.d0_2) v(xcore.d0_3) v(xcore.d1_0) v(xcore.d1_1)
++ v(xcore.d1_2) v(xcore.d1_3) v(xcore.d2_0) v(xcore.d2_1) v(xcore.d2_2) v(xcore.d2_3)

@@ -1,14 +1,9 @@
 * inbuf_start: input buffer start-up into the divider
 
-.param tc=1.092896e-9
 .param tawake=5n
 
-* carrier, two 50 ohm legs starting at their mean: 100 ps trapezoids written as
-* clipped triangles, without a PWL's breakpoints (as in bench/carrier.spice)
-binp sp 0 v = 0.3*max(-1, min(1, {tc/200p}*0.636619772*asin(sin(6.283185307*time/{tc}))))
-binn sn 0 v = -0.3*max(-1, min(1, {tc/200p}*0.636619772*asin(sin(6.283185307*time/{tc}))))
-rinp sp rf_inp 50
-rinn sn rf_inn 50
+* carrier, two 50 ohm legs starting at their mean
+.include bench/carrier.spice
 
 * supplies, buffer apart from the divider and loads
 vsup vdd 0 {vdd}

@@ -298,8 +298,7 @@ Against the same netlist run to 60 ns and read over its last six periods, the wo
 spur (fc3 at ss_hot, sample 1) read -36.10 dBc against -35.76 dBc, and at tt sample 1
 -44.5 dBc against -42.5 dBc. The runs now release the divider at 6.5 ns and read two
 Fc/3 periods ending at 33.2 ns, which begin about 12 ns after the last bank starts;
-``doc/run_length.csv`` holds
-the three readings of each case. Spur and bank figures below -45 dBc keep moving by 1
+``doc/run_length.csv`` holds the three readings of each case. Spur and bank figures below -45 dBc keep moving by 1
 to 3 dB for tens of nanoseconds, in the old window as in the new one, and at tt the
 spur of sample 1 (-42.5 dBc settled) still reads 1.3 dB off, outside its 0.2 dB bound;
 none of these figures is within 10 dB of its limit.
@@ -370,8 +369,9 @@ In the clean-clone CI run at 553a375 the stretch row spur_fc3_stretch is missed 
 of 20 samples (ss_hot samples 1 and 3, ss_cold samples 1 to 3), at worst -35.8 dBc
 (ss_hot, sample 1), and every miss is the 2Fc/3 tone: the Fc/3 tone of those samples is
 at -61 dBc or below. Their bank phase steps are at most 0.70 degrees and their amplitude
-errors at most 0.10%, which keep the Fc/3 residue low; the 2Fc/3 residue comes from bank-to-bank differences in the Fc/3 duty, the rise
-minus the fall of each bank's phase. In each bank the rising edge of ph_k comes from
+errors at most 0.10%, which keep the Fc/3 residue low; the 2Fc/3 residue comes from
+bank-to-bank differences in the Fc/3 duty, the rise minus the fall of each bank's
+phase. In each bank the rising edge of ph_k comes from
 the ring stage q_k and the falling edge from the retimer r_k, so the mismatch of those
 two stages and of the phase's OR and output stages moves the two edges apart, and the
 combiner takes only 3 dB off 2Fc/3. Those are the devices to size for the stretch row;

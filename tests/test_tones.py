@@ -154,7 +154,7 @@ def test_stored_energy_is_not_supply_power(tmp_path, grid, extra):
 
 def test_stored_energy_ring_over_the_window(tmp_path, grid):
     # A 92 MHz ring of the board's charge current, with the energy that it moves,
-    # over a window of three Fc/3 periods as the core benches take
+    # over a short window of three Fc/3 periods
     omega = 2 * math.pi * 92e6
     ring = 0.01 * np.sin(omega * grid)
     estore = 12800.0 + 1e12 * VDD * 0.01 * (1 - np.cos(omega * grid)) / omega
