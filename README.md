@@ -128,7 +128,9 @@ below but the old wake-up sequence, 151.5 minutes. A second clean-clone run of t
 design, at commit 99e8400 (records only), took 153.1 CPU minutes (9,189 s) and 26.3
 minutes: its signoff stage ran 12% longer on the wall clock too (1,405 s against
 1,255 s), so the machine was slower. A third run, at commit e91466a (records and the
-print of the open items only), took 139.5 CPU minutes (8,368 s) and 23.3 minutes. The
+print of the open items only), took 139.5 CPU minutes (8,368 s) and 23.3 minutes, and a fourth, at commit 062dfa5 (the
+core runs' step, end and saved nodes moved into their fixture, the same decks), 137.6
+CPU minutes (8,256 s) and 23.4 minutes. The
 CPU time of one CI run thus moves by about 10% from run to run here, and the project's
 150 is held without margin.
 
