@@ -157,9 +157,9 @@ found there and how each is covered now.
      - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
        budget for each bench in ``doc/cpubudget.csv``: 138.0 CPU minutes at commit
        553a375, 153.1 for a second run of the same design at 99e8400 on a slower
-       machine state, 139.5 at e91466a and 137.6 at 062dfa5. Not met: the 110 aimed at, after three
-       recorded attempts (249, 151.5 and 138.0 minutes), and the project's 150 is
-       held without margin; the item stays in ``signoff/pending``.
+       machine state, 139.5 at e91466a and 137.6 at 062dfa5. Not met: the 110 aimed
+       at, after three recorded attempts (249, 151.5 and 138.0 minutes), and the
+       project's 150 is held without margin; the item stays in ``signoff/pending``.
    * - L2
      - Mixed code: held Fc/3 plates reach 2.30 and -0.35 V in steady state at
        ff_hot, and runts after every enable take a plate to -0.57 V at tt.
