@@ -10,11 +10,15 @@ PYTHON ?= python3
 LEAVES := txpa_inbuf txpa_div3 txpa_shsmux txpa_driver txpa_capbank
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist synthesis smoke pytest demo signoff test clean cputime results crossed
+.PHONY: all netlist synthesis smoke pytest demo signoff test clean cputime results crossed plots
 
-all: netlist synthesis layout
+all: netlist synthesis layout model-build
 
 include layout/layout.mk
+include tb/tb.mk
+include flow/flow.mk
+include model/model.mk
+include doc/records.mk
 
 # Leaf netlists from the schematics
 # xschem runs one after another, because runs that start together can exit
@@ -78,6 +82,17 @@ cputime: all
 # Block benches at the crossed corners, recorded
 crossed: all
 	$(PYTHON) tools/crossed.py --config bench/crossed.toml --output doc/crossed_corners.csv
+
+# Datasheet plots from runs at tt
+PLOTS := build/plots
+plots: all
+	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	for bench in peak fc3 wake; do \
+	  signoff sim signoff/txpa.toml $$bench --corner tt --samples 0 --out $(PLOTS)/$$bench || exit 1; \
+	done
+	$(PYTHON) tools/plots.py --peak $(PLOTS)/peak/spec/peak/tt/tones.dat \
+	  --fc3 $(PLOTS)/fc3/spec/fc3/tt/tones.dat --wake $(PLOTS)/wake/spec/wake/tt/tones.dat \
+	  --label "$(LABEL)"
 
 # README results from the last signoff run
 results:

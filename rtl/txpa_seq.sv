@@ -1,7 +1,7 @@
 // Wake-up sequencer
 
 module txpa_seq #(
-  parameter int PD_DELAY_CELLS = 12
+  parameter int PD_DELAY_CELLS = 22
 ) (
   input  logic       ref_clk,
   input  logic       pd,
@@ -15,38 +15,41 @@ module txpa_seq #(
   output logic       ready
 );
 
-  typedef enum logic [2:0] {
-    OFF   = 3'd0,
-    DIV   = 3'd2,
-    RUN   = 3'd4,
-    HOLD1 = 3'd5,
-    HOLD2 = 3'd6
-  } state_t;
-
-  state_t     state, state_next;
-  logic       pd_meta, pd_sync;
-  logic       drv_en_q;
-  logic       gate_en, gclk;
+  logic       release_meta, release_sync;
+  logic       drv_en_q, hold;
+  logic       load, load_clk;
+  logic       gclk;
   logic       pd_late, rst_n;
   logic [7:0] code;
 
   // Delay pd before it clears the state
-  // drv_en drops with pd itself, so every bottom plate is held at vss while the
-  // primaries ring down; the state, awake and the divider resets follow only
-  // once the delay chain has passed pd.
+  // drv_en drops with pd itself, and the divider stops each bank on the next
+  // fall of its phase, up to one Fc/3 period (3.3 ns) later, then holds its
+  // bottom plates at vss while the primaries ring down. The state, awake and the
+  // divider resets follow only once the delay chain has passed pd: 22 cells are
+  // about 7 ns at the fast corner, so awake falls at least 2 ns after the last
+  // bank stops. The inverter is a kit cell so that one net resets every flop.
   txpa_seq_delay #(.CELLS(PD_DELAY_CELLS)) u_pd_delay (.a(pd), .x(pd_late));
-  assign rst_n = ~pd_late;
+  sky130_fd_sc_hd__inv_1 u_rst (.A(pd_late), .Y(rst_n));
+
+  // Start the buffer on pd's release
+  // awake only biases the buffer, lets the divider's clamps go and holds the
+  // bottom plates at vss, and the divider stays in reset until DIV, so awake
+  // rises as soon as pd falls. The buffer then settles through the synchroniser:
+  // DIV comes on the third ref_clk edge after pd's release, at least 40 ns
+  // later, against the buffer's 17.5 ns at worst. awake falls only once the
+  // delay chain has passed pd, after drv_en, with div_rst_n.
+  assign awake = div_rst_n | ~pd;
 
   // Gate the clock in OFF
-  // The gate opens on pd's release alone, so the synchroniser below sees its
-  // first edges only after pd has fallen. Nothing toggles in power-down.
-  assign gate_en = (state != OFF) | ~pd;
-  txpa_seq_clkgate u_clkgate (.clk(ref_clk), .en(gate_en), .gclk(gclk));
+  // awake is high exactly when the state is not OFF or pd is low, so it opens
+  // the gate on pd's release alone, and nothing toggles in power-down.
+  txpa_seq_clkgate u_clkgate (.clk(ref_clk), .en(awake), .gclk(gclk));
 
-  // Synchronise pd
+  // Synchronise pd's release
   always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) {pd_sync, pd_meta} <= 2'b11;
-    else        {pd_sync, pd_meta} <= {pd_meta, pd};
+    if (!rst_n) {release_sync, release_meta} <= 2'b00;
+    else        {release_sync, release_meta} <= {release_meta, ~pd};
 
   // Decode the mode into one-hot select pairs
   // 01 selects Fc and 10 selects Fc/3; 00 and 11 leave the position off.
@@ -57,40 +60,35 @@ module txpa_seq #(
     end
 
   // Step the state
-  always_comb begin
-    state_next = state;
-    case (state)
-      OFF:     if (!pd_sync) state_next = DIV;
-      DIV:     state_next = RUN;
-      RUN:     if (code != sel) state_next = HOLD1;
-      HOLD1:   state_next = HOLD2;
-      HOLD2:   state_next = RUN;
-      default: state_next = OFF;
-    endcase
-    if (pd_sync) state_next = OFF;
-  end
-
-  always_ff @(posedge gclk or negedge rst_n)
-    if (!rst_n) state <= OFF;
-    else        state <= state_next;
-
-  // Register the outputs
-  // sel loads only while drv_en is low and not on an edge where drv_en rises,
-  // so a mux never passes a runt of the new code: on the edge into DIV, and on
-  // the middle edge of HOLD.
+  // The state is {hold, drv_en_q, div_rst_n}, so both enables come straight
+  // from flops: OFF 000, DIV 001, RUN 011, HOLD1 101 and HOLD2 001. DIV and
+  // HOLD2 share a code because both load the code on entry and go on to RUN.
+  // An unused code leaves for OFF, DIV or HOLD1 on the next edge.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       div_rst_n <= 1'b0;
       drv_en_q  <= 1'b0;
-      sel       <= '0;
-      fc_en     <= 1'b0;
+      hold      <= 1'b0;
     end else begin
-      div_rst_n <= state_next != OFF;
-      drv_en_q  <= state_next == RUN;
-      if (state_next == DIV || state == HOLD1) begin
-        sel   <= code;
-        fc_en <= |(code & 8'h55);
-      end
+      div_rst_n <= release_sync;
+      drv_en_q  <= release_sync & div_rst_n & ~hold & (~drv_en_q | code == sel);
+      hold      <= release_sync & drv_en_q & code != sel;
+    end
+
+  // Load the code through its own clock gate
+  // sel loads only while drv_en is low and not on an edge where drv_en rises,
+  // so a mux never passes a runt of the new code: on the edge into DIV, and on
+  // the middle edge of HOLD.
+  assign load = (~div_rst_n & release_sync) | hold;
+  sky130_fd_sc_hd__dlclkp_1 u_load_gate (.CLK(gclk), .GATE(load), .GCLK(load_clk));
+
+  always_ff @(posedge load_clk or negedge rst_n)
+    if (!rst_n) begin
+      sel   <= '0;
+      fc_en <= 1'b0;
+    end else begin
+      sel   <= code;
+      fc_en <= |(code & 8'h55);
     end
 
   assign drv_en = drv_en_q & ~pd;
@@ -102,15 +100,6 @@ module txpa_seq #(
   // pins on nets of their own.
   sky130_fd_sc_hd__buf_1 u_ret (.A(div_rst_n), .X(ret_rst_n));
 
-  // Start the buffer on pd's release
-  // awake only biases the buffer, lets the divider's clamps go and holds the
-  // bottom plates at vss, and the divider stays in reset until DIV, so awake
-  // rises as soon as pd falls. The buffer then settles through the synchroniser:
-  // DIV comes on the third ref_clk edge after pd's release, at least 40 ns
-  // later, against the buffer's 17.5 ns at worst. awake falls only once the
-  // delay chain has passed pd, after drv_en, with div_rst_n.
-  assign awake = div_rst_n | ~pd;
-
   // Buffer ready apart from drv_en
   sky130_fd_sc_hd__buf_1 u_ready (.A(drv_en), .X(ready));
 
@@ -119,7 +108,7 @@ endmodule
 // Power-down delay chain
 
 module txpa_seq_delay #(
-  parameter int CELLS = 12
+  parameter int CELLS = 22
 ) (
   input  logic a,
   output logic x

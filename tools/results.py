@@ -12,6 +12,17 @@ from collections import defaultdict
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
+SHEET_BEGIN = "<!-- rows: begin -->"
+SHEET_END = "<!-- rows: end -->"
+
+# Views of the benches that simulate no transistor netlist, or not only one
+VIEWS = {
+    "model": "model against extracted txpa_array, rest schematic",
+    "sfdr": "model",
+    "seq_bench": "RTL, model as plant",
+    "seq_reset": "gate netlist",
+    "seq_flow": "routed layout",
+}
 
 
 def drawn_cells(config):
@@ -45,6 +56,25 @@ def worst(values, row):
         return max(values, key=lambda item: item[1])
     middle = (row["min"] + row["max"]) / 2.0
     return max(values, key=lambda item: abs(item[1] - middle))
+
+
+def margin(value, row):
+    """Distance to the nearer limit, positive when the row is met."""
+    gaps = []
+    if "min" in row:
+        gaps.append(value - row["min"])
+    if "max" in row:
+        gaps.append(row["max"] - value)
+    return min(gaps)
+
+
+def replace_block(path, begin, end, block):
+    text = open(path).read()
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(text):
+        sys.exit(f"results: {path} has no {begin} block")
+    open(path, "w").write(pattern.sub(lambda _: "\n".join(block), text))
+    print(f"results: wrote {path}")
 
 
 def limit_text(row):
@@ -81,6 +111,7 @@ def main():
     parser.add_argument("--cputime", default="doc/cputime.csv")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--label", required=True, help="which run made the figures")
     arguments = parser.parse_args()
 
@@ -111,7 +142,9 @@ def main():
                 values[record["row"]].append((record["where"], float(record["value"])))
                 view = record["netlist"]
                 bench = next((row["figure"].split(".")[0] for row in rows if row["name"] == record["row"]), "")
-                if view == "schematic" and any(holds(run, bench, cell) for cell in drawn):
+                if bench in VIEWS:
+                    view = VIEWS[bench]
+                elif view == "schematic" and any(holds(run, bench, cell) for cell in drawn):
                     view = f"extracted {', '.join(drawn)}, rest schematic"
                 elif view == "layout":
                     view = "extracted"
@@ -121,34 +154,40 @@ def main():
     # Tabulate each row's worst value
     table = ["| row | figure | limit | worst | where | view | runs | status |",
              "|---|---|---|---|---|---|---|---|"]
+    sheet = ["| row | limit | worst | corner | margin | view | status |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
         kind = " (stretch)" if row.get("stretch") else ""
+        unit = row.get("unit", "")
         if values[name]:
             where, value = worst(values[name], row)
-            shown = f"{value:.4g} {row.get('unit', '')}".strip()
+            shown = f"{value:.4g} {unit}".strip()
+            spare = f"{margin(value, row):+.3g} {unit}".strip()
             view = ", ".join(sorted(views[name]))
             count = len(values[name])
         else:
-            where, shown, view, count = "", "not measured", "", 0
+            where, shown, spare, view, count = "", "not measured", "", "", 0
         table.append(f"| {name}{kind} | {row['figure']} | {limit_text(row)} | {shown} | {where} | {view} | {count} |"
+                     f" {status.get(name, 'printed')} |")
+        sheet.append(f"| {name}{kind} | {limit_text(row)} {unit} | {shown} | {where} | {spare} | {view} |"
                      f" {status.get(name, 'printed')} |")
 
     block = [BEGIN,
              f"Written by tools/results.py from {arguments.label}; verdicts of that run: {'; '.join(verdicts)}.",
              "'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the",
              "extracted bank array in all three bank positions with every other block on the schematic, the",
-             "block benches are on the schematic, and array_pout is the extracted array alone. No figure comes",
-             "from the model.",
+             "block benches are on the schematic, and array_pout is the extracted array alone. model_peak",
+             "compares the model with the extracted whole circuit, model_sfdr the model with closed forms, and",
+             "the seq rows come from the sequencer's RTL, its gate netlist and its routed layout.",
              "'where' is the corner, with the mismatch sample where samples were drawn.", "", *table, "",
              *cpu_table(arguments.cputime), END]
 
-    text = open(arguments.readme).read()
-    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pattern.search(text):
-        sys.exit(f"results: {arguments.readme} has no results block")
-    open(arguments.readme, "w").write(pattern.sub(lambda _: "\n".join(block), text))
-    print(f"results: wrote {arguments.readme}")
+    replace_block(arguments.readme, BEGIN, END, block)
+
+    # Write the datasheet's row table
+    replace_block(arguments.datasheet, SHEET_BEGIN, SHEET_END,
+                  [SHEET_BEGIN, f"Written by tools/results.py from {arguments.label}.", "", *sheet, SHEET_END])
 
 
 if __name__ == "__main__":
