@@ -12,33 +12,49 @@ vpd pd_s 0 pwl(0 {vdd} 1.5n {vdd} 2.5n 0 107.5n 0 108.5n {vdd})
 vref ref_s 0 pulse(0 {vdd} 1n 1n 1n {tref/2-1n} {tref} 5)
 
 .save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(xtop.awake) v(xtop.drv_en)
++ v(xtop.xcore.en0) v(xtop.xcore.en1) v(xtop.xcore.en2)
 + v(xtop.xcore.d0_0) v(xtop.xcore.d0_1) v(xtop.xcore.d0_2) v(xtop.xcore.d0_3)
 + v(xtop.xcore.d1_0) v(xtop.xcore.d1_1) v(xtop.xcore.d1_2) v(xtop.xcore.d1_3)
 + v(xtop.xcore.d2_0) v(xtop.xcore.d2_1) v(xtop.xcore.d2_2) v(xtop.xcore.d2_3)
-* Loosen the truncation-error tolerance and cap the step below the shortest dead
-* time. Against a 10 ps cap at tt every row's figure moved within its bound.
+* Loosen the truncation-error tolerance and cap the step at 20 ps. Against the
+* core runs' 15 ps cap at tt, ss_cold and ff_hot every figure that a row of this
+* bench holds moved within its bound (output 0.008 dB, excursion 11 mV, wake-up
+* and pd_order unchanged), and the run took 13% less CPU; spurs under -55 dBc,
+* which no row here holds and which neither run resolves, moved by up to 7 dB.
 .options trtol=15
-.tran 10p 128n 0 15p
+.tran 10p 124n 0 20p
 
 .control
 set num_threads=1
 run
 
 * Check the power-down order
-* drv_en must fall with pd, awake only after the delay chain.
+* drv_en falls with pd and each bank's enable on the next fall of its phase;
+* awake must fall only after the last of them, through the delay chain.
 meas tran supply avg v(vsrc) from=0 to=1n
 let half = 0.5*supply
 meas tran drv_off when v(xtop.drv_en)=$&half fall=last
+meas tran en0_off when v(xtop.xcore.en0)=$&half fall=last
+meas tran en1_off when v(xtop.xcore.en1)=$&half fall=last
+meas tran en2_off when v(xtop.xcore.en2)=$&half fall=last
 meas tran awake_off when v(xtop.awake)=$&half fall=last
-let pd_order_ns = (awake_off - drv_off)*1e9
-print pd_order_ns
+let en_off = en0_off
+if en1_off > en_off
+  let en_off = en1_off
+end
+if en2_off > en_off
+  let en_off = en2_off
+end
+let en_lag_ns = (en_off - drv_off)*1e9
+let pd_order_ns = (awake_off - en_off)*1e9
+print en_lag_ns pd_order_ns
 
 * Check that pd alone has cleared awake, ref_clk stopped
 * The current in this window is mostly the floating bottom plates charging
 * through the final PMOS leakage (about 100 uA at ff_hot for some hundreds of ns),
 * so it is printed only; the settled current of this state is the pd bench's.
-meas tran awake_off_v max v(xtop.awake) from=118n to=128n
-meas tran idd_off avg i(vsup) from=118n to=128n
+meas tran awake_off_v max v(xtop.awake) from=120n to=124n
+meas tran idd_off avg i(vsup) from=120n to=124n
 let idd_off_ua = -idd_off*1e6
 print idd_off_ua
 
