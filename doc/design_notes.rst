@@ -376,3 +376,70 @@ the ring stage q_k and the falling edge from the retimer r_k, so the mismatch of
 two stages and of the phase's OR and output stages moves the two edges apart, and the
 combiner takes only 3 dB off 2Fc/3. Those are the devices to size for the stretch row;
 they are not resized yet.
+
+The enable's clear cut the last pulse at every HOLD
+---------------------------------------------------
+The recorded mode change (``make mode-change``, tt, code FFTT to TTFF) showed the last
+high pulse of all six Fc plates and of bank 1's Fc/3 plates cut to 367 to 401 ps
+against the 437 ps bound, 40% of a carrier period. ``drv_en`` cleared both flops of
+each bank's enable synchroniser at once, so every bank stopped wherever the carrier
+was when the sequencer's reference edge came. Only ``awake`` now clears the second
+flop, so a ``drv_en`` fall passes the flops on the next fall of ph_k, the edge on which
+en_k rises, and every cell ends on a whole pulse (shortest pulse 481 ps after the
+change). That fall path runs through the slave's pull-down and the NAND's PMOS, which
+were drawn small for the rising path, and en0 first ended its fall after fc had risen
+again at ss_hot. The slave input is now 1 um, the NAND PMOS 1.4 um and the output
+NMOS 2 um. Measured on ``bench/blocks/div3_phase.spice``, en0 now starts its fall 149
+to 323 ps after fc falls and ends it 46 to 241 ps before fc rises (ss_hot is the
+tightest), and en_k still rises 81 to 206 ps after fc falls and 79 to 275 ps before
+it rises. The phase steps did not move.
+
+pd now stops each bank up to one Fc/3 period and one flop delay after ``drv_en``
+(3.5 ns at ff_hot in the wake-up run), so twelve delay cells no longer held ``awake``
+2 ns beyond the last bank. The chain is now 22 cells, and the pd_order row reads
+from the last enable's fall instead of from ``drv_en``.
+
+An energy term stopped a run at its operating point
+---------------------------------------------------
+A wake-up run at ff_hot stopped with "2.42866e+202, 2 out of range for ^" during the
+gmin steps of its operating point. The package model squared each lead current for
+the stored-energy output with ngspice's power operator, which stops the run when a
+trial point overflows it. The terms are now squared as products of values clipped at
+1 kA or 1 kV, far beyond any current of the macro.
+
+The new benches left no room in the CPU budget
+----------------------------------------------
+The model bench, the sequencer's benches and flow and the mux dead-time rows added
+about 15 CPU minutes, and a clean-clone CI run of them with the old wake-up run took
+151 CPU minutes (with other simulations on the machine), against the project's 150.
+The longest runs were tried with less work per run, each against the same netlist and
+stimulus with the old setting.
+
+* The wake-up run is now capped at 20 ps instead of 15 ps and ends at 124 ns instead of
+  128 ns. At tt, ss_cold and ff_hot every figure that a row of the wake-up bench holds
+  moved within its bound: the output by 0.008 dB, the efficiency by 0.07 points,
+  h3_ratio by 0.0003, the excursions by 11 mV, and the wake-up time and pd_order not
+  at all. Its printed spurs moved by up to 7 dB and its phase error from 0.10 to
+  0.26 degrees at worst (ss_cold), but all of them lie under -55 dBc, where neither
+  run resolves a spur. The run takes 13% less CPU.
+* A 30 ps cap in the wake-up run took 26% less CPU and kept the same rows within
+  their bounds, but its phase error read 0.34 to 0.55 degrees and its spur 17 dB
+  higher at ss_cold (-44.2 against -61.3 dBc), which is resolved, so it was not used.
+* Reading one Fc/3 period instead of two in the core runs would end them 3.3 ns
+  earlier. On the records of the clean-clone CI run at 062dfa5, one period moved the
+  efficiency by up to 0.5 points (tt and ff_hot) and the worst spurs by up to 1.4 dB
+  (ss_cold, sample 3), against bounds of 0.3 points and 0.2 dB, so it was not used.
+* A 17 ps cap in the core runs kept the worst spur, efficiency and output of fc3 at
+  ss_hot and peak at ss_cold within their bounds, but moved the bank residue of mixed
+  at ss_cold sample 1 from -46.3 to -49.9 dBc, which the 10 ps, 15 ps and settled runs
+  all put near -46 dBc, so it was not used.
+* A 20 ps cap in inbuf_start took 21% less CPU at ss_hot but moved the settling time
+  from 16.4 to 18.6 ns and clkb's duty from 49.4 to 51.5%, so it was not used.
+* The flow's own metric reports (SKIP_REPORT_METRICS) cost nothing measurable.
+* Looser abstol and vntol (1e-10 and 1e-5) gave the same fc3 run at tt in the same
+  time.
+* The sequencer was remapped for area and its state recoded, from 950 to 734
+  transistors before the longer delay chain (22 cells, 814 transistors in all).
+
+The mux dead-time bench now steps at 3 ps instead of 1 ps, which reads the dead times
+within 0.1 ps at tt, ss_hot and ff_hot in half the time.

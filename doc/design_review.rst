@@ -35,7 +35,10 @@ missing part is listed in ``signoff/pending``.
        outputs are ports of ``txpa_array``, so they stay probed after extraction.
      - ``fc3`` and ``mixed`` benches with five mismatch samples at every corner (rows
        bank_fc3, bank_mixed); ``tests/test_tones.py`` checks a 20 ps bank delay
-       against the phasor result. The planted phase-skew fault
+       against the phasor result. The model's spur against bank mismatch is checked
+       against the closed-form expressions on the banks' switched sources (row
+       model_sfdr) and recorded at the load and the bank sources by
+       ``make model-records``. The planted phase-skew fault
        (``tests/faults/div3_phase_late.patch``, one phase's output stage drawn at
        L = 0.18 um) is caught by row phase_step on the short divider bench at every
        corner.
@@ -44,10 +47,12 @@ missing part is listed in ``signoff/pending``.
        both sides of every final stage open while each primary carries about 43 mA,
        and the driver outputs fly a diode drop past the rails.
      - medium
-     - pd clears ``drv_en`` at once, so the bottom plates are held at vss. ``awake``
-       and the divider resets follow through the power-down delay chain.
-     - ``wake`` bench asserts pd after RUN and prints vmax_v, vmin_v and pd_order_ns
-       (row pd_order) at every corner.
+     - pd clears ``drv_en`` at once, and each bank stops on the next fall of its
+       Fc/3 phase and holds its bottom plates at vss. ``awake`` and the divider
+       resets follow through the power-down delay chain (22 cells), after the last
+       bank has stopped.
+     - ``wake`` bench asserts pd after RUN and prints vmax_v, vmin_v and pd_order_ns,
+       from the last bank's enable to ``awake`` (row pd_order), at every corner.
    * - R4
      - ``ret_rst_n`` never released. The phases keep 1/3 duty, the Fc/3 cells give no
        carrier, and the mixed code still passes function_tt, wake and spur_mixed.
@@ -81,9 +86,11 @@ missing part is listed in ``signoff/pending``.
      - medium
      - HOLD lasts two cycles and ``sel`` loads on the middle edge, 20 ns from either
        ``drv_en`` edge.
-     - ``tb/txpa_seq_smoke.sv`` watches ``sel`` against ``drv_en`` in Icarus. The
-       self-checking bench (row seq_bench) and the recorded whole-circuit mode
-       change are not built yet.
+     - ``tb/txpa_seq_tb.sv`` (row seq_bench) holds ``sel`` away from every ``drv_en``
+       edge, with the model as plant, and the planted one-cycle HOLD
+       (``tests/faults/seq_hold_short.patch``) must fail it. ``make mode-change``
+       records the whole circuit through a change in RUN (``doc/mode_change.csv``),
+       which found runts at the drivers' stop; see row M1.
    * - R8
      - The carrier sources started at one level and the divider was released before
        the AC-coupled buffer had settled, so clk and clkb had the wrong duty.
@@ -107,17 +114,18 @@ missing part is listed in ``signoff/pending``.
      - low
      - None in the IP, because the radio's harmonic filter is outside it. The level is
        stated.
-     - ``peak`` prints harm3_dbc; the datasheet (not built yet) will state it.
+     - ``peak`` prints harm3_dbc, and the datasheet states it.
    * - P1
      - pd raised together with stopping ref_clk. Without a clock, pd never passes the
        synchroniser, ``awake`` stays high and the self-biased buffer draws milliamps.
      - high
-     - pd clears the whole sequencer asynchronously through a delay chain of twelve
-       delay cells, longer than the primaries' ring-down, so no clock is needed to
-       power down.
-     - ``wake`` bench stops ref_clk before pd and holds ``awake`` low within 15 ns
-       at every corner (row pd_noclk); the settled current of that state is the
-       ``pd`` bench's; the Icarus smoke run covers the same order.
+     - pd clears the whole sequencer asynchronously through a delay chain of 22
+       delay cells, longer than the last bank's stop and the primaries' ring-down, so
+       no clock is needed to power down.
+     - ``wake`` bench stops ref_clk before pd and holds ``awake`` low 12 to 16 ns
+       after it at every corner (row pd_noclk); the settled current of that state is
+       the ``pd`` bench's; ``tb/txpa_seq_tb.sv`` asserts pd in every state with
+       ref_clk running and stopped (row seq_bench).
    * - P2
      - The supply ramps with pd high. With no reset port the flops start at random,
        and if the clock gate closes with ``awake`` high, no edge ever clears it.
@@ -203,8 +211,8 @@ found there and how each is covered now.
      - txo swings about 2 V either side of vss, so a pad with an n+ diode to vss would
        conduct every cycle.
      - medium
-     - Stated in the README's port table; the datasheet is not built yet.
-     - The README.
+     - Stated in the README's port table and in the datasheet's pins.
+     - The README and the datasheet.
    * - L7
      - The five xschem sheets were written by a device-list script.
      - low
@@ -249,3 +257,35 @@ found there and how each is covered now.
        its own.
      - ``make crossed`` with ``bench/crossed.toml``, recorded in
        ``doc/crossed_corners.csv``.
+   * - M1
+     - A mode change while transmitting, in the whole circuit at tt. ``drv_en``
+       cleared each bank's enable at once, so the sequencer's reference edge cut the
+       last pulse of six Fc plates and two Fc/3 plates to 367 to 401 ps, against
+       about 500 ps in steady state.
+     - medium
+     - Only ``awake`` clears the enable synchroniser's output flop, so a ``drv_en``
+       fall reaches each bank on the next fall of its phase, while fc is low; pd's
+       delay chain grew from 12 to 22 cells so that ``awake`` still falls after
+       the last bank has stopped.
+     - ``make mode-change`` (``doc/mode_change.csv``); the enable's fall against fc
+       on ``bench/blocks/div3_phase.spice`` at every corner; row pd_order from the
+       last bank's stop.
+   * - M2
+     - The model against the transistors at peak. With ideal switches it read
+       1.27 dB high at ss_cold, and with the final gates' Miller feedback still
+       0.63 dB, because the gates reached full drive 30 to 120 ps early and fc
+       reached the muxes with too fast an edge.
+     - medium
+     - Seven recorded attempts (the model's README); the last takes the held cell's
+       gate edges with their tails, device tables with the current at half supply,
+       fc's own edges and the held cell on the extracted array.
+     - Bench ``model`` at every corner (row model_peak); the model's agreement record
+       (``make model-records``).
+   * - S1
+     - The routed sequencer is not the simulated one. The stock flow adds hold
+       buffers on the mode inputs and a clock tree, which the gate netlist that the
+       whole-circuit runs simulate does not carry.
+     - low
+     - None: both are timing-only cells on inputs that are synchronous to ref_clk,
+       and the flow's slow and fast timing covers the routed netlist.
+     - ``flow/seq_flow.sh`` (rows seq_setup, seq_hold, seq_route).

@@ -105,7 +105,7 @@ def main(argv=None):
                      [f"all cells at Fc ({arguments.label})", f"all cells at Fc/3 ({arguments.label})"],
                      os.path.join(arguments.outdir, "spectrum.png"), arguments.periods)
         plot_wake(records["wake"], os.path.join(arguments.outdir, "wake.png"), arguments.release,
-                  f"wake-up with the sequencer acting, positions 0 and 1 at Fc, 2 and 3 at Fc/3 ({arguments.label})")
+                  f"wake-up, positions 0 and 1 at Fc, 2 and 3 at Fc/3 ({arguments.label})")
     except Failure as error:
         print(f"plots: FAIL: {error}", file=sys.stderr)
         return 1
