@@ -386,7 +386,7 @@ each bank's enable synchroniser at once, so every bank stopped wherever the carr
 was when the sequencer's reference edge came. Only ``awake`` now clears the second
 flop, so a ``drv_en`` fall passes the flops on the next fall of ph_k, the edge on which
 en_k rises, and every cell ends on a whole pulse (shortest pulse 481 ps after the
-change). That fall path runs through the slave's pull-down and the NAND's PMOS, which
+change, tt). That fall path runs through the slave's pull-down and the NAND's PMOS, which
 were drawn small for the rising path, and en0 first ended its fall after fc had risen
 again at ss_hot. The slave input is now 1 um, the NAND PMOS 1.4 um and the output
 NMOS 2 um. Measured on ``bench/blocks/div3_phase.spice``, en0 now starts its fall 149
@@ -397,7 +397,10 @@ it rises. The phase steps did not move.
 pd now stops each bank up to one Fc/3 period and one flop delay after ``drv_en``
 (3.5 ns at ff_hot in the wake-up run), so twelve delay cells no longer held ``awake``
 2 ns beyond the last bank. The chain is now 22 cells, and the pd_order row reads
-from the last enable's fall instead of from ``drv_en``.
+from the last enable's fall instead of from ``drv_en``. In the clean-clone CI run at a065059
+pd_order is 3.6 to 6.0 ns. The plates' dip past the rails just after pd (off_past_v,
+no row) rose from 0.26 to 0.45 V at ff_hot with the whole last pulse and fell from
+0.31 and 0.34 V to 0.22 V at the ss corners; it is listed in ``signoff/pending``.
 
 An energy term stopped a run at its operating point
 ---------------------------------------------------

@@ -104,10 +104,11 @@ missing part is listed in ``signoff/pending``.
        power-down run, the model's block simulations, the faults and the build.
      - medium
      - Shorter core transients (33.2 ns, two Fc/3 periods read) and wake-up run
-       (128 ns), the budget restated from measured figures (row L1).
-     - The README lists the CPU time of every bench at tt and ss_hot, and each
-       bench's ``minutes`` follows from it. The clean-clone CI run at 553a375 took
-       138.0 CPU minutes, 24 minutes on 8 cores.
+       (124 ns at a 20 ps cap), the budget restated from measured figures (row L1).
+     - The README lists the CPU time of every bench, and each bench's ``minutes``
+       follows from it. The clean-clone CI run at a065059, with the model, the
+       sequencer's benches and flow and all four faults, took 144.2 CPU minutes,
+       22 minutes on 8 cores.
    * - R10
      - At peak the third carrier harmonic reaches the load about 10 dB below the
        carrier, and no row covers it.
@@ -160,14 +161,18 @@ found there and how each is covered now.
        at ff_hot) with trtol 15, released at 6.5 ns and read over two Fc/3 periods
        ending at 33.2 ns, with the supply power corrected for the energy the board
        stores; power-down runs stepped by the truncation error; the sequencer wakes in
-       about 92 ns instead of 153 ns, so the wake-up run ends at 128 ns. Each change
-       was checked against the same netlist run to 60 ns (``doc/run_length.csv``).
+       about 92 ns instead of 153 ns, so the wake-up run ends at 124 ns, now at a
+       20 ps cap; the sequencer was remapped for area. Each change was checked
+       against the same netlist run to 60 ns (``doc/run_length.csv``) or with the
+       old setting (design notes).
      - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
        budget for each bench in ``doc/cpubudget.csv``: 138.0 CPU minutes at commit
        553a375, 153.1 for a second run of the same design at 99e8400 on a slower
-       machine state, 139.5 at e91466a and 137.6 at 062dfa5. Not met: the 110 aimed
-       at, after three recorded attempts (249, 151.5 and 138.0 minutes), and the
-       project's 150 is held without margin; the item stays in ``signoff/pending``.
+       machine state, 139.5 at e91466a and 137.6 at 062dfa5, and 144.2 at a065059
+       with the model, the sequencer's benches and flow and all four faults. The
+       project's 150 is held with little margin. Not met: the 110 once aimed at,
+       after three recorded attempts (249, 151.5 and 138.0 minutes); the item stays
+       in ``signoff/pending``.
    * - L2
      - Mixed code: held Fc/3 plates reach 2.30 and -0.35 V in steady state at
        ff_hot, and runts after every enable take a plate to -0.57 V at tt.
@@ -269,7 +274,9 @@ found there and how each is covered now.
        the last bank has stopped.
      - ``make mode-change`` (``doc/mode_change.csv``); the enable's fall against fc
        on ``bench/blocks/div3_phase.spice`` at every corner; row pd_order from the
-       last bank's stop.
+       last bank's stop. The plates' dip just after pd grew to 0.45 V at ff_hot
+       (no row), and the first and last pulses at ss_hot are short; both stay open
+       in ``signoff/pending``.
    * - M2
      - The model against the transistors at peak. With ideal switches it read
        1.27 dB high at ss_cold, and with the final gates' Miller feedback still

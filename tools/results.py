@@ -94,8 +94,9 @@ def cpu_table(path):
         return ["CPU times: no record in " + path + "."]
     records = list(csv.DictReader(lines))
     corners = [name[len("cpu_s_"):] for name in records[0] if name.startswith("cpu_s_")] if records else []
-    table = [f"CPU seconds of one run of each bench against its budget, from {path} (written by",
-             "tools/cputime.py). The runs column counts the bench's runs in one CI run.", "",
+    table = [f"CPU seconds of one run of each bench against its budget, from {path}, which says",
+             "which rows tools/cputime.py wrote and which were measured by hand. The runs column counts",
+             "the bench's runs in one CI run.", "",
              "| bench | runs | budget s a run | " + " | ".join(f"CPU s at {corner}" for corner in corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
     for record in records:

@@ -10,7 +10,8 @@ full amplitude, so a cell at Fc/3 gives 9.5 dB of back-off without touching the 
 or the load. Bank k's Fc/3 wave starts one carrier period after bank k-1's, so the Fc/3
 and 2Fc/3 tones of the three banks cancel in the combiner while Fc adds in phase. The
 technique follows Zhang and Chen, A Watt-Level Phase-Interleaved Multi-Subharmonic
-Switching Digital Power Amplifier, Sections II.B and II.C.
+Switching Digital Power Amplifier, Sections II.B and II.C. Its datasheet is
+`doc/datasheet.md`.
 
 ```
  rf_inp/rf_inn --> txpa_inbuf --clk, clkb--> txpa_div3 --fc, ph0..2, en0..2--+
@@ -33,76 +34,86 @@ over the corners and mismatch samples of one run. Rows that are not met are also
 listed, with their reason, in `signoff/pending`.
 
 <!-- results: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit 553a375; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit a065059; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
 'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the
 extracted bank array in all three bank positions with every other block on the schematic, the
-block benches are on the schematic, and array_pout is the extracted array alone. No figure comes
-from the model.
+block benches are on the schematic, and array_pout is the extracted array alone. model_peak
+compares the model with the extracted whole circuit, model_sfdr the model with closed forms, and
+the seq rows come from the sequencer's RTL, its gate netlist and its routed layout.
 'where' is the corner, with the mismatch sample where samples were drawn.
 
 | row | figure | limit | worst | where | view | runs | status |
 |---|---|---|---|---|---|---|---|
-| pout_peak | peak.pout_dbm | >= 14 | 14.08 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| eff_peak | peak.eff_pct | >= 25 | 38.4 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pout_peak | peak.pout_dbm | >= 14 | 14.07 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| eff_peak | peak.eff_pct | >= 25 | 38.35 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
 | pdc_peak | peak.pdc_mw | <= 160 | 96.77 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
 | eff_fc3 | fc3.eff_pct | >= 15 | 16.27 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
 | eff_fc3_stretch (stretch) | fc3.eff_pct | >= 22 | 16.27 % | ss_hot | extracted txpa_array, rest schematic | 4 | printed |
-| spur_fc3 | fc3.spur_dbc | <= -30 | -35.84 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| spur_mixed | mixed.spur_dbc | <= -30 | -48.72 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -35.84 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
-| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -48.72 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
-| wake | wake.wake_ns | <= 250 | 92.9 ns | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_current | pd.idd_ua | <= 20 | 5.962 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
-| function_tt | wake.pout_dbm | >= 10 | 12.87 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
-| function | wake.pout_dbm | >= 10 | 11.11 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| inbuf_start | inbuf_start.settle_ns | <= 40 | 18.58 ns | ss_hot | schematic | 4 | pass |
+| spur_fc3 | fc3.spur_dbc | <= -30 | -35.86 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_mixed | mixed.spur_dbc | <= -30 | -48.53 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -35.86 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
+| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -48.53 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
+| wake | wake.wake_ns | <= 250 | 92.9 ns | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pd_current | pd.idd_ua | <= 20 | 6 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
+| function_tt | wake.pout_dbm | >= 10 | 12.86 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
+| function | wake.pout_dbm | >= 10 | 11.12 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| inbuf_start | inbuf_start.settle_ns | <= 40 | 16.39 ns | ss_hot | schematic | 4 | pass |
 | inbuf_loop | inbuf_loop.pm_deg | >= 60 | 88.68 deg | ss_cold | schematic | 4 | pass |
-| model_peak | model.error_db | <= 0.5 | not measured |  |  | 0 | open, in signoff/pending |
-| model_sfdr | sfdr.error_db | <= 0.5 | not measured |  |  | 0 | open, in signoff/pending |
-| seq_bench | seq_bench.failures | <= 0 | not measured |  |  | 0 | open, in signoff/pending |
-| seq_reset | seq_reset.unknown_outputs | <= 0 | not measured |  |  | 0 | open, in signoff/pending |
-| seq_setup | seq_flow.setup_slack_ns | >= 0 | not measured |  |  | 0 | open, in signoff/pending |
-| seq_hold | seq_flow.hold_slack_ns | >= 0 | not measured |  |  | 0 | open, in signoff/pending |
-| seq_route | seq_flow.route_violations | <= 0 | not measured |  |  | 0 | open, in signoff/pending |
-| bank_fc3 | fc3.bank_dbc | <= -30 | -36.48 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| bank_mixed | mixed.bank_dbc | <= -30 | -44.77 dBc | ss_cold sample 5 | extracted txpa_array, rest schematic | 20 | pass |
+| model_peak | model.error_db | <= 0.5 | 0.2313 dB | ss_hot | model against extracted txpa_array, rest schematic | 4 | pass |
+| model_sfdr | sfdr.error_db | <= 0.5 | 0.0243 dB | tt | model | 1 | pass |
+| seq_bench | seq_bench.failures | <= 0 | 0 | tt | RTL, model as plant | 1 | pass |
+| seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | tt | gate netlist | 1 | pass |
+| seq_setup | seq_flow.setup_slack_ns | >= 0 | 11.26 ns | tt | routed layout | 1 | pass |
+| seq_hold | seq_flow.hold_slack_ns | >= 0 | 0.148 ns | tt | routed layout | 1 | pass |
+| seq_route | seq_flow.route_violations | <= 0 | 0 | tt | routed layout | 1 | pass |
+| bank_fc3 | fc3.bank_dbc | <= -30 | -36.5 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
+| bank_mixed | mixed.bank_dbc | <= -30 | -44.04 dBc | ss_cold sample 5 | extracted txpa_array, rest schematic | 20 | pass |
 | h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
 | h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | tt | extracted txpa_array, rest schematic | 4 | pass |
-| pd_noclk | wake.awake_off_v | <= 0.1 | 0.003131 V | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_order | wake.pd_order_ns | >= 2 | 4.25 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.002057 V | tt | extracted txpa_array, rest schematic | 4 | pass |
+| pd_noclk | wake.awake_off_v | <= 0.1 | 0.05036 V | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_order | wake.pd_order_ns | >= 2 | 3.634 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.002799 V | tt | extracted txpa_array, rest schematic | 4 | pass |
 | h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.3332 | tt sample 4 | extracted txpa_array, rest schematic | 20 | pass |
-| swing_fc3 | fc3.past_v | <= 0.2 | 0.5994 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
-| swing_mixed | mixed.past_v | <= 0.2 | 0.2709 V | ff_hot sample 3 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.39 V | ss_cold sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3345 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
-| ripple_peak | peak.ripple_mv | <= 100 | 32.73 mV | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| swing_fc3 | fc3.past_v | <= 0.2 | 0.6002 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| swing_mixed | mixed.past_v | <= 0.2 | 0.2705 V | ff_hot sample 3 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.3912 V | ss_cold sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3284 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| ripple_peak | peak.ripple_mv | <= 100 | 32.83 mV | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
 | phase_step | div3_phase.phase_step_ps | <= 2 | 0.856 ps | ss_hot | schematic | 4 | pass |
+| shsmux_dead_rise | shsmux_deadtime.dead_rise_ps | >= 10 | 18.16 ps | ff_hot | schematic | 4 | pass |
+| shsmux_dead_fall | shsmux_deadtime.dead_fall_ps | >= 10 | 23.06 ps | ff_hot | schematic | 4 | pass |
 | array_pout | array.pout_dbm | >= 9.23 | 10.2 dBm | ss_hot | extracted | 4 | pass |
 
-CPU seconds of one run of each bench against its budget, from doc/cputime.csv (written by
-tools/cputime.py). The runs column counts the bench's runs in one CI run.
+CPU seconds of one run of each bench against its budget, from doc/cputime.csv, which says
+which rows tools/cputime.py wrote and which were measured by hand. The runs column counts
+the bench's runs in one CI run.
 
 | bench | runs | budget s a run | CPU s at tt | CPU s at ss_hot |
 |---|---|---|---|---|
 | peak | 4 | 105 | 115 | 106 |
 | fc3 | 24 | 100 | 112 | 103 |
 | mixed | 20 | 105 | 113 | 108 |
-| wake | 4 | 620 | 677 | 642 |
+| wake | 4 | 520 | 677 | 642 |
 | pd | 1 | 60 | 59 | 57 |
 | pd_ramp | 4 | 60 | 65 | 57 |
 | inbuf_start | 4 | 70 | 73 | 66 |
 | inbuf_loop | 4 | 3 | 3 | 3 |
 | div3_phase | 8 | 35 | 36 | 34 |
 | array | 4 | 16 | 16 | 16 |
+| shsmux_deadtime | 8 | 10 | 7.7 | 9.3 |
+| model | 4 | 150 | 150 | 136 |
+| sfdr | 1 | 60 | 55 |  |
+| seq_bench | 2 | 50 | 79 |  |
+| seq_reset | 1 | 5 | 2 |  |
+| seq_flow | 1 | 115 | 110 |  |
 <!-- results: end -->
 
-The peak output with the extracted array is 14.08 dBm at ss_cold, 0.08 dB above the
+The peak output with the extracted array is 14.07 dBm at ss_cold, 0.07 dB above the
 specification's 14 dBm, and the Fc/3 efficiency 16.27% at ss_hot, 1.27 points above its
 15%. The spur and bank rows are judged on five mismatch samples at each corner, and the
 fc3 bench also runs once without mismatch. At peak the third carrier harmonic reaches
-the load 14 to 27 dB below the carrier over the corners (harm3_dbc of the peak bench),
-because the combiner passes 3Fc. The radio's harmonic filter is outside this IP.
+the load 14.3 to 27.5 dB below the carrier over the corners (harm3_dbc of the peak
+bench), because the combiner passes 3Fc. The radio's harmonic filter is outside this IP.
 
 Four project rows are not met: the bottom plates go past the macro's rails by up to
 0.60 V in steady state and 0.39 V after an enable (rows swing_fc3, swing_mixed,
@@ -110,43 +121,45 @@ turnon_mixed and turnon_wake). The runts after each enable are gone since the en
 retimed; what is left is the overshoot of plates that float through the dead time or
 follow the top plate through a held switch. Three attempts failed (design notes: two
 at the final stage's edges, one at the falling dead time), and the rows stay in
-`signoff/pending`. In the wake-up run the
-plates also dip to between -0.22 and -0.40 V against the board for a few hundred
-picoseconds after pd, while the held NMOS carries the primaries' ring-down current.
-Against the macro's own rails that is 0.25 to 0.34 V (off_past_v), and no row holds it.
+`signoff/pending`. In the wake-up run the plates also dip to between -0.24 and -0.45 V
+against the board for a few hundred picoseconds after pd, while the held NMOS carries
+the primaries' ring-down current. Against the macro's own rails that is 0.22 to 0.45 V
+(off_past_v), and no row holds it. Since each bank stops on a fall of its own phase it
+rose from 0.26 to 0.45 V at ff_hot and fell from 0.31 and 0.34 V to 0.22 V at the ss
+corners; it too is listed in `signoff/pending`.
 
 ## CPU time
 
-The clean-clone run of `bash .ci/run` at commit 553a375 took 138.0 CPU minutes
-(8,283 s user and system, `/usr/bin/time`) and 23.8 minutes on 8 cores, both
-configurations included. That is within the project's limit of 150 CPU minutes, so a
-2-core machine needs 70 to 77 minutes against CI's 120, but over the 110 that
-were aimed at, which would leave 40 for the model, the sequencer's flow and their
-faults; the item stays in `signoff/pending`. The run at commit 1008374 took 249 CPU
-minutes to the end of `signoff/txpa.toml` alone, and the run at 61d9940, with the cuts
-below but the old wake-up sequence, 151.5 minutes. A second clean-clone run of the same
-design, at commit 99e8400 (records only), took 153.1 CPU minutes (9,189 s) and 26.3
-minutes: its signoff stage ran 12% longer on the wall clock too (1,405 s against
-1,255 s), so the machine was slower. A third run, at commit e91466a (records and the
-print of the open items only), took 139.5 CPU minutes (8,368 s) and 23.3 minutes, and a fourth, at commit 062dfa5 (the
-core runs' step, end and saved nodes moved into their fixture, the same decks), 137.6
-CPU minutes (8,256 s) and 23.4 minutes. The
-CPU time of one CI run thus moves by about 10% from run to run here, and the project's
-150 is held without margin.
+The clean-clone run of `bash .ci/run` at commit a065059 took 144.2 CPU minutes
+(8,651 s user and system, `/usr/bin/time`) and 22.2 minutes on 8 cores, both
+configurations included, against the project's limit of 150 CPU minutes, so a 2-core
+machine needs about 75 minutes against CI's 120. It adds the model bench (its
+block decks and one transistor peak run at each corner), the SFDR check, the
+sequencer's testbench, reset test and OpenROAD flow, the mux dead-time rows and two
+more planted faults, about 17 CPU minutes in all. To make room, the wake-up run was
+capped at 20 ps and ends at 124 ns, and the sequencer was remapped from 950 to 814
+transistors (with its longer delay chain); a first clean-clone run of those benches
+with the old wake-up cap took 151 CPU minutes with other simulations on the machine
+(design notes). The earlier runs: 249 CPU minutes at commit 1008374 for
+`signoff/txpa.toml` alone, 151.5 at 61d9940, and 138.0, 153.1, 139.5 and 137.6 for four
+runs of the design of 553a375 to 062dfa5, the 153.1 on a slower machine state. The CPU
+time of one CI run moves by about 10% from run to run here, so the project's 150 is
+held without margin, and the 110 once aimed at is missed (`signoff/pending`).
 
 | step | what changed | CI CPU minutes |
 |---|---|---|
 | commit 1008374 | 44 ns core runs with a 10 ps cap, 205 ns wake-up run | 249 (txpa only) |
 | commit 61d9940 | core runs: 15 ps cap with trtol 15, carrier without breakpoints, divider released at 6.5 ns, two Fc/3 periods ending at 33.2 ns, supply power less the stored-energy change; power-down runs set by the truncation error; wake-up: buffer biased on pd's release, BUF removed, run to 151 ns | 151.5 |
 | commit 553a375 | wake-up: retimers released with the ring and `drv_en` one cycle later, run to 128 ns | 138.0 |
+| commit a065059 | the model, the SFDR check, the sequencer's benches and flow, the mux rows and two faults added; wake-up capped at 20 ps and run to 124 ns; sequencer remapped for area | 144.2 |
 
 Each bench's runs and CPU budget are in `doc/cpubudget.csv`, and `doc/cputime.csv`
-holds one run of each at tt and ss_hot, measured after the CI run with four runs at a
-time. The 48 core runs now take about three fifths of the time and the four wake-up runs
-about a third. What is left to cut is work in each step: every device is evaluated
-at every step of about 13 ps, the twelve muxes are 504 of the core's 1,100 devices and
-the divider's enable retimers another 144, and the sequencer adds 992 transistors to
-each wake-up and power-down run.
+holds one run of each at tt and ss_hot from commit 553a375, with the benches added
+since measured by hand. The 48 core runs take about half the time, the four wake-up runs
+about a quarter and the model bench about a fifteenth. What is left to cut is work in
+each step: every device is evaluated at every step of about 13 ps, the twelve muxes are
+504 of the core's 1,100 devices and the divider's enable retimers another 144, and the
+sequencer adds 814 transistors to each wake-up and power-down run.
 
 ## Accuracy of the shortened runs
 
@@ -170,6 +183,14 @@ CI's time was cut by changing the runs, never the corners, samples or rows:
   switches there but the carrier at the input pins.
 - The wake-up run follows the sequencer, which now wakes in 91 to 93 ns instead of 151
   to 154 ns (design notes), and reads two Fc/3 periods before pd.
+- The wake-up run now ends at 124 ns and is capped at 20 ps. Against the 15 ps cap at
+  tt, ss_cold and ff_hot (commit c46d869's design), every figure that a row of the
+  wake-up bench holds moved within its bound (output 0.008 dB, efficiency 0.07 points,
+  h3_ratio 0.0003, excursions 11 mV, wake-up time and pd_order not at all), and its
+  printed spurs, all under -55 dBc, moved by up to 7 dB. A 17 ps cap in the core runs
+  moved the bank residue of mixed at ss_cold sample 1 from -46.3 to -49.9 dBc, and a
+  20 ps cap in inbuf_start moved its settling time by two carrier periods, so neither
+  is used.
 
 Each change was compared at tt and at the worst corner and sample of the last CI run,
 against bounds of 0.2 dB for power and for spurs above -45 dBc, 1 dB below -45 dBc,
@@ -294,6 +315,49 @@ excursion. These three budgets stay open in `signoff/pending`, with why not in t
 design notes. The Fc/3 efficiency row that they protect is met with the extracted
 array, 1.27 points above its limit at ss_hot, and the mux is the first lever.
 
+## Real-number model
+
+`model/txpa_model.sv` is a real-number SystemVerilog model of the macro and its test
+load, run in Icarus Verilog. Each bottom plate is a pull-up and a pull-down device,
+with the gate edges, dead time and delays of the mux and driver, and the device tables
+of the final stage, all from block simulations at the same corner. It couples through
+the bank's unit capacitance to the combiner of `bench/combiner.spice`, behind the
+package and the macro's decoupling, and it follows the sequencer's outputs as the core
+does, so it is also the plant of the sequencer's testbench. `model/README.md` is its
+guide, with every recorded attempt at its accuracy.
+
+Bench `model` characterises it at every corner (`model/characterise.py` with the
+decks in `bench/model/`, the extracted array included), runs it at peak and runs
+`bench/peak.spice` at the same corner, and row model_peak holds the difference of the
+two peak outputs to 0.5 dB. Bench `sfdr` compares the model's Fc/3 residue of the
+banks' switched sources with the closed-form SFDR of phase interleaving under
+amplitude and phase mismatch (Zhang and Chen, Section II.C, eqs. (14) and (19), with
+one bank in error and the phase error taken at Fc/3) from -60 to -20 dBc, for row
+model_sfdr. In the CI run the model is within 0.23 dB of the transistors at every
+corner (rows above), and within 0.024 dB of the closed forms over the grid. Its
+efficiency reads 1.5 to 4 points high at the slow corners, its enable delay is a
+typical value (`signoff/pending`), and with the planted short-overlap fault it counts
+more crowbar current than the transistors show (17.7 against 3.9 mW more at tt). `make
+model-records` writes the back-off curve over all 81 codes, the spur map against bank
+mismatch, the agreement at every corner and that fault's shift of the model's figures.
+
+## Sequencer verification
+
+`tb/txpa_seq_tb.sv` runs the sequencer's RTL in Icarus with the model as its plant and
+checks the wake-up order and time, pd in every state with ref_clk running and stopped,
+a mode change in RUN (`sel` never changes within half a reference period of a
+`drv_en` edge, and `ready` stays low through HOLD), the off codes 00 and 11 and
+every one of the 256 mode values. `tb/txpa_seq_reset.sv` starts the synthesised gate
+netlist with the kit's cell Verilog from random or unknown flop states and fails on any
+unknown, floating or wrong output after pd. `flow/seq_flow.sh` takes the same gate
+netlist through the stock OpenROAD flow for sky130hd on a 46 um square, with slow and
+fast Liberty corners and a 5% derate, and prints the worst setup and hold slack and the
+routing violations. The flow adds hold buffers on the mode inputs and the clock tree,
+which the simulated netlist does not carry. In the CI run the testbench made 16,827
+checks with no failure, the reset test found no unknown output in 200 starts, and the
+routed sequencer has 11.26 ns of setup slack and 0.148 ns of hold slack at worst
+with no routing violation. The planted one-cycle HOLD fails the testbench.
+
 ## Crossed corners
 
 Each block's shortest bench was run once on the schematic, without mismatch, at eight
@@ -326,7 +390,17 @@ SKY130 PDK under `$PDK_ROOT`. Two commands cover normal use:
 ss_hot and records its CPU time in `doc/cputime.csv`. `make crossed` runs each block's
 shortest bench once at the crossed corners of `bench/crossed.toml` and records the
 figures in `doc/crossed_corners.csv`. `make results LABEL="..."` writes the table above
-from the last `signoff run` of both configurations.
+and the datasheet's row table from the last `signoff run` of both configurations.
+
+The records that are too long for CI have their own targets. The plots need matplotlib
+(`python3 -m pip install matplotlib`), which CI does not install.
+
+| command | what it records |
+|---|---|
+| `make mode-change` | the whole circuit at tt through a code change in RUN: `doc/mode_change.csv` and `.png` |
+| `make model-records` | the model's back-off curve over all 81 codes at tt and ss_hot, its spur map against bank mismatch, its agreement with the transistors at every corner, and the mux fault's shift of the model's figures (`doc/model_*.csv`, `doc/fault_shsmux_model.csv` and their plots) |
+| `make plots LABEL="..."` | the datasheet's spectra and wake-up waveform from peak, fc3 and wake runs at tt (`doc/spectrum.png`, `doc/wake.png`) |
+| `make seq-bench`, `make seq-reset`, `make seq-flow` | the sequencer's testbench, reset test and OpenROAD flow, as signoff runs them |
 
 ## Sign-off
 
@@ -337,7 +411,15 @@ checks the drawn bank array: DRC, LVS, its extraction and row array_pout, with t
 limits of `signoff/txpa_array.limits.toml`. Only a run whose last line reads SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which also names every part of the specification that is not built
-yet.
+yet and every figure that a record misses.
+
+Four planted faults, each a patch in `tests/faults/` whose first lines say that it is a
+deliberate test bug, must each be caught: a late divider phase (row phase_step at every
+corner), a mux whose non-overlap delay is left out (row shsmux_dead_rise at every
+corner; it also moves the model's dead time and efficiency,
+`doc/fault_shsmux_model.csv`), a MIM half drawn small in the bank array (LVS against
+the schematic) and a one-cycle HOLD in the sequencer (row seq_bench). In the CI run at
+a065059 each was caught.
 
 ## Ports of txpa_top
 
@@ -356,12 +438,16 @@ A code gives the carrier amplitude (n_Fc + n_Fc3/3)/4 of full scale. When pd fal
 `awake` rises at once and the input buffer settles while pd passes the sequencer's
 two-flop synchroniser; the sequencer then releases the divider ring and its retimers
 together, each synchronised on its own clock edge inside the divider, and raises
-`drv_en` one reference cycle later, 80 ns after pd falls at the worst alignment. The divider
-retimes `drv_en` for each bank onto the falling edge of that bank's Fc/3 phase, so every
-cell starts with a whole pulse, one to two Fc/3 periods later. pd clears `drv_en` at once, which holds every bottom plate at vss, and clears
-the rest of the sequencer through a delay chain, so no reference clock is needed to
-power down. A mode change while transmitting holds the drivers off for two reference
-cycles and loads the new code on the middle edge.
+`drv_en` one reference cycle later, 80 ns after pd falls at the worst alignment. The
+divider passes `drv_en` to each bank through two flops clocked on the falling edge of
+that bank's Fc/3 phase, so every cell starts, and stops, with a whole pulse, one to two
+Fc/3 periods after `drv_en` rises and within one period after it falls. pd clears
+`drv_en` at once, and the rest of the sequencer through a delay chain of 22 cells, so
+no reference clock is needed to power down and `awake` falls only after the last bank
+has stopped and holds its bottom plates at vss. A mode change while transmitting holds
+the drivers off for two reference cycles and loads the new code on the middle edge.
+The sequencer's timing constraints let mode change from 1 to 5 ns after a rising edge
+of ref_clk.
 
 ## Repository
 
@@ -370,9 +456,11 @@ cycles and loads the new code on the middle edge.
 | `design/` | xschem leaves with their symbols, and the SPICE levels above them (`txpa_array`, `txpa_core`, `txpa_top`) |
 | `layout/` | the Magic script of the bank array, its extraction script, the finger merge and the make rules |
 | `rtl/` | the wake-up sequencer in SystemVerilog and its synthesis script |
-| `tb/` | the sequencer's Icarus smoke run |
-| `bench/` | ngspice decks of every row, the block benches in `bench/blocks/`, the combiner, the package and the crossed-corner configuration |
-| `tools/` | `tones.py` (the measurement script), `seq2spice.py` (gate netlist to SPICE), `cputime.py`, `crossed.py`, `results.py`, `layout_png.py` |
-| `tests/` | tests of `tones.py` with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tb/` | the sequencer's self-checking testbench around the model, its reset test on the gate netlist and its smoke run, with their make rules |
+| `flow/` | the script that takes the sequencer through the stock OpenROAD flow, with its constraints |
+| `model/` | the real-number model and its run harness, the characterisation command, the SFDR check and the scripts of the model's records |
+| `bench/` | ngspice decks of every row, the block benches in `bench/blocks/`, the model's block decks in `bench/model/`, the combiner, the package, the mode-change run and the crossed-corner configuration |
+| `tools/` | `tones.py` (the measurement script), `seq2spice.py` (gate netlist to SPICE), `cputime.py`, `crossed.py`, `results.py`, `plots.py`, `layout_png.py` |
+| `tests/` | tests of `tones.py` and of the model's scripts with their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the CPU-time and crossed-corner records and the layout picture |
+| `doc/` | the datasheet, the design review table, the design notes, the CPU-time, crossed-corner, model and mode-change records, and the plots |

@@ -1,0 +1,249 @@
+# daybreak_txpa datasheet
+
+daybreak_txpa is a transmit power amplifier macro for a 915 MHz IoT radio on SKY130,
+built from 1.8 V devices only. Three banks of four switched-capacitor cells drive the
+three primaries of an off-chip series transformer combiner into a 50 ohm load. Each
+cell switches the bottom plate of its 2.0 pF MIM unit with the carrier (Fc), with a
+50%-duty square wave at Fc/3, or holds it at vss. The third harmonic of the Fc/3 wave
+is the carrier at one third of full amplitude, so every code between full power and
+off is made by selecting Fc, Fc/3 or off for each of four cell positions, without
+touching the supply or the load. Bank k's Fc/3 wave starts one carrier period after
+bank k-1's, so the Fc/3 and 2Fc/3 tones of the three banks cancel in the combiner
+while the carrier adds in phase (Zhang and Chen, A Watt-Level Phase-Interleaved
+Multi-Subharmonic Switching Digital Power Amplifier, Sections II.B and II.C).
+
+A wake-up sequencer on the 50 MHz reference clock starts the input buffer, releases the
+divide-by-three and enables the drivers, and a power-down pin stops everything but
+leakage.
+
+Every figure below says where it comes from: the model (the real-number SystemVerilog
+model in `model/`), the schematic (xschem leaves simulated in ngspice with estimated
+wire loads), or extracted (the drawn bank array from its Magic extraction in all three
+bank positions, the other blocks on the schematic). The whole-circuit runs are
+transistor level, with the sequencer's synthesised gate netlist as kit transistors.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V for the drivers and the muxes |
+| vddc, vssc | supply | the same supply on separate pins for the input buffer, the divider and the sequencer |
+| rf_inp, rf_inn | input | differential 915 MHz carrier from a 50 ohm source, 0.6 V peak to peak open circuit on each side, AC-coupled inside |
+| ref_clk | input | 50 MHz reference clock |
+| pd | input | power-down, active high, asynchronous |
+| mode[7:0] | input | mode[2p+1:2p] sets position p: 00 off, 01 Fc, 10 Fc/3, 11 off; synchronous to ref_clk |
+| txo0, txo1, txo2 | output | bank outputs to the three primaries |
+| ready | output | high while the drivers run with the current code |
+
+The txo pins swing about 2 V either side of vss: at peak, 1.73 V either way in steady
+state at ff_hot and 2.0 V in the first periods after the enable, 1.48 V and 1.70 V at
+tt (extracted array, rest schematic; a run of the peak core deck at commit c46d869 with
+the txo pins saved, which is not part of sign-off). They also step down at every
+wake-up, when the bottom plates that floated up to vdd in power-down are pulled to vss
+(to about -1.8 V in the design review of the first landing; not measured again here).
+A pad that carries them must have clamps that stay off over that whole range:
+an n+ diode to vss, for example, would conduct on every cycle.
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply, vdd and vddc | 1.62 to 1.98 V |
+| junction temperature | -40 to 85 C |
+| carrier | 915 MHz, 100 ps edges |
+| reference clock | 50 MHz |
+| load | three-way series transformer combiner, coils with a Q of 12, into 50 ohm |
+
+Sign-off covers four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the resistor and capacitor corners
+that go with them, and five fixed-seed mismatch samples at each corner for the spur
+rows.
+
+## Performance
+
+Every row of sign-off is listed with its worst figure over the corners and mismatch
+samples, its margin to the limit and the view it was judged on: extracted (the drawn
+array in every bank position, the rest on the schematic), schematic, model, or the
+sequencer's RTL, gate netlist or routed layout.
+
+<!-- rows: begin -->
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit a065059.
+
+| row | limit | worst | corner | margin | view | status |
+|---|---|---|---|---|---|---|
+| pout_peak | >= 14 dBm | 14.07 dBm | ss_cold | +0.0746 dBm | extracted txpa_array, rest schematic | pass |
+| eff_peak | >= 25 % | 38.35 % | ss_cold | +13.3 % | extracted txpa_array, rest schematic | pass |
+| pdc_peak | <= 160 mW | 96.77 mW | tt | +63.2 mW | extracted txpa_array, rest schematic | pass |
+| eff_fc3 | >= 15 % | 16.27 % | ss_hot | +1.27 % | extracted txpa_array, rest schematic | pass |
+| eff_fc3_stretch (stretch) | >= 22 % | 16.27 % | ss_hot | -5.73 % | extracted txpa_array, rest schematic | printed |
+| spur_fc3 | <= -30 dBc | -35.86 dBc | ss_hot sample 1 | +5.86 dBc | extracted txpa_array, rest schematic | pass |
+| spur_mixed | <= -30 dBc | -48.53 dBc | ss_hot sample 1 | +18.5 dBc | extracted txpa_array, rest schematic | pass |
+| spur_fc3_stretch (stretch) | <= -40 dBc | -35.86 dBc | ss_hot sample 1 | -4.14 dBc | extracted txpa_array, rest schematic | printed |
+| spur_mixed_stretch (stretch) | <= -40 dBc | -48.53 dBc | ss_hot sample 1 | +8.53 dBc | extracted txpa_array, rest schematic | printed |
+| wake | <= 250 ns | 92.9 ns | ss_cold | +157 ns | extracted txpa_array, rest schematic | pass |
+| pd_current | <= 20 uA | 6 uA | ff_hot | +14 uA | extracted txpa_array, rest schematic | pass |
+| function_tt | >= 10 dBm | 12.86 dBm | tt | +2.86 dBm | extracted txpa_array, rest schematic | pass |
+| function | >= 10 dBm | 11.12 dBm | ss_cold | +1.12 dBm | extracted txpa_array, rest schematic | pass |
+| inbuf_start | <= 40 ns | 16.39 ns | ss_hot | +23.6 ns | schematic | pass |
+| inbuf_loop | >= 60 deg | 88.68 deg | ss_cold | +28.7 deg | schematic | pass |
+| model_peak | <= 0.5 dB | 0.2313 dB | ss_hot | +0.269 dB | model against extracted txpa_array, rest schematic | pass |
+| model_sfdr | <= 0.5 dB | 0.0243 dB | tt | +0.476 dB | model | pass |
+| seq_bench | <= 0  | 0 | tt | +0 | RTL, model as plant | pass |
+| seq_reset | <= 0  | 0 | tt | +0 | gate netlist | pass |
+| seq_setup | >= 0 ns | 11.26 ns | tt | +11.3 ns | routed layout | pass |
+| seq_hold | >= 0 ns | 0.148 ns | tt | +0.148 ns | routed layout | pass |
+| seq_route | <= 0  | 0 | tt | +0 | routed layout | pass |
+| bank_fc3 | <= -30 dBc | -36.5 dBc | ss_hot sample 1 | +6.5 dBc | extracted txpa_array, rest schematic | pass |
+| bank_mixed | <= -30 dBc | -44.04 dBc | ss_cold sample 5 | +14 dBc | extracted txpa_array, rest schematic | pass |
+| h3_fc3 | >= 0.3 and <= 0.36  | 0.3331 | ff_hot | +0.0269 | extracted txpa_array, rest schematic | pass |
+| h3_wake | >= 0.3 and <= 0.36  | 0.3331 | tt | +0.0269 | extracted txpa_array, rest schematic | pass |
+| pd_noclk | <= 0.1 V | 0.05036 V | ss_hot | +0.0496 V | extracted txpa_array, rest schematic | pass |
+| pd_order | >= 2 ns | 3.634 ns | ff_hot | +1.63 ns | extracted txpa_array, rest schematic | pass |
+| pd_powerup | <= 0.1 V | 0.002799 V | tt | +0.0972 V | extracted txpa_array, rest schematic | pass |
+| h3_mixed | >= 0.3 and <= 0.36  | 0.3332 | tt sample 4 | +0.0268 | extracted txpa_array, rest schematic | pass |
+| swing_fc3 | <= 0.2 V | 0.6002 V | ss_cold | -0.4 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| swing_mixed | <= 0.2 V | 0.2705 V | ff_hot sample 3 | -0.0705 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| turnon_mixed | <= 0.3 V | 0.3912 V | ss_cold sample 1 | -0.0912 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| turnon_wake | <= 0.3 V | 0.3284 V | ss_cold | -0.0284 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| ripple_peak | <= 100 mV | 32.83 mV | ff_hot | +67.2 mV | extracted txpa_array, rest schematic | pass |
+| phase_step | <= 2 ps | 0.856 ps | ss_hot | +1.14 ps | schematic | pass |
+| shsmux_dead_rise | >= 10 ps | 18.16 ps | ff_hot | +8.16 ps | schematic | pass |
+| shsmux_dead_fall | >= 10 ps | 23.06 ps | ff_hot | +13.1 ps | schematic | pass |
+| array_pout | >= 9.23 dBm | 10.2 dBm | ss_hot | +0.97 dBm | extracted | pass |
+<!-- rows: end -->
+
+Stretch rows gate nothing. A row marked open in signoff/pending is not met, and its
+reason and best figure are given there.
+
+## Output power and efficiency against code
+
+A code gives the carrier amplitude (n_Fc + n_Fc3/3)/4 of full scale, where n_Fc and
+n_Fc3 count the positions at Fc and at Fc/3. The 81 codes give eleven distinct
+amplitudes from -21.6 dB to full scale. The curve below is the model's, over all 81
+codes at tt and at ss_hot, the corner of the lowest Fc/3 efficiency, with the model's
+parameters from its own characterisation at each corner. The line joins the best code
+of each level. With all cells at Fc the model gives 46.3% at tt and 41.9% at ss_hot,
+and with all cells at Fc/3 (-9.5 dB) 19.7% and 16.6%. Where codes share a level, the
+Fc/3 code is the better one: at -9.5 dB one cell at Fc with one at Fc/3 gives 13.6% at
+tt. The model reads the efficiency 1.5 to 4 points above the transistors at the slow
+corners (at peak 41.9% against 40.4% at ss_hot), so the rows above, from the
+transistors, are the binding figures.
+
+![Back-off efficiency](model_backoff.png)
+
+## Spectrum and spurs
+
+The spectra below are of the load voltage over the last two Fc/3 periods of the peak
+and fc3 runs at tt (extracted array, rest schematic). With all cells at Fc the only
+tones are the carrier and its harmonics. The third harmonic reaches the load 14.3 dB (ff_hot) to 27.5 dB (ss_cold) below the
+carrier, 15.2 dB at tt (harm3_dbc of the peak bench, clean-clone CI run at a065059),
+because the series combiner passes 3Fc; the radio's harmonic filter must take it off,
+as it is outside this macro. With all cells at Fc/3 the Fc/3 and 2Fc/3 tones cancel in
+the combiner, and the spur rows above give their worst level under mismatch. Lines at
+odd multiples of Fc/6 are not tones of the circuit: the waveform repeats every Fc/3
+period, and they show how far the two-period window is from that steady state.
+
+![Output spectrum at tt](spectrum.png)
+
+The Fc/3 and 2Fc/3 tones depend on how well the three banks match. The model gives
+them against one bank's amplitude and phase error; at the bank sources they follow the
+closed-form SFDR of phase interleaving (Zhang and Chen, Section II.C, eqs. (14) and
+(19)) within 0.024 dB (row model_sfdr), and at the load the combiner takes about 29 dB off Fc/3 but
+only about 3 dB off 2Fc/3. With small errors the model's own residue sets a floor near
+-57 dBc at the sources, because its characterised divider delays differ by 0.9 ps from
+bank to bank; the SFDR check sets them equal. A 1% amplitude error or a 5.5 ps delay
+of one bank (0.6 degrees at Fc/3) gives about -40 dBc at the bank sources.
+
+![Spur level against bank mismatch](model_spur_map.png)
+
+## Wake-up, mode change and power-down
+
+When pd falls, `awake` rises at once and biases the input buffer, which settles in
+10.9 to 16.4 ns (row inbuf_start, schematic). The sequencer passes pd's release through two flops,
+releases the divider on the third ref_clk edge and raises `drv_en` on the fourth, and
+each bank starts on the second fall of its own phase after that. The output is within
+0.5 dB of its final level and the bank phases within 5 degrees of 120 90.7 to 92.9 ns after
+pd's release (row wake, limit 250 ns), at the worst alignment of pd and ref_clk. The
+first periods after the enable overshoot the macro's rails by up to 0.33 V (row
+turnon_wake, open in signoff/pending). The plot shows the wake-up at tt with positions
+0 and 1 at Fc and 2 and 3 at Fc/3: the step at the load at 3 ns is the bottom plates
+being pulled from vdd to vss as `awake` rises.
+
+![Wake-up at tt](wake.png)
+
+A mode change while transmitting drops `drv_en` and `ready` on the next ref_clk edge,
+loads the new code one edge later and raises both one edge after that. Each bank stops and
+starts on a fall of its own phase, so every cell begins and ends with a whole pulse.
+The recorded change from positions 0 and 1 at Fc and 2 and 3 at Fc/3 to the reverse
+(`make mode-change`, tt, extracted array and the rest schematic) shows no runt: the shortest pulse on any bottom plate is
+481.6 ps, against 437 ps for 40% of a carrier period. `ready` stays below 0.03 V through
+HOLD, `sel` moves 20.1 ns after `drv_en` falls and 20.1 ns before it rises again, and
+the output is within 0.5 dB of its new level 10.9 ns after `drv_en` rises (12.87 dBm
+before and after, as both codes give the same amplitude). At ss_hot the first and last
+pulse of each train are shorter, 400 to 413 ps against 465 ps, and stay open in
+`signoff/pending`.
+
+![Mode change at tt](mode_change.png)
+
+pd clears `drv_en` at once. Each bank stops on the next fall of its phase, within
+4 ns, and holds its bottom plates at vss while the primaries ring down, and the rest of
+the sequencer follows through a 22-cell delay chain, so `awake` falls 3.6 to 6.0 ns
+after the last bank has stopped (row pd_order) and no reference clock is needed to
+power down. Nothing toggles in power-down: the sequencer's clock gate is closed, and
+the buffer and divider are off. The supply current in power-down with the carrier and
+ref_clk running is 6.0 uA at ff_hot (row pd_current, limit 20 uA). In power-down
+the bottom plates float and charge towards vdd through the final PMOS leakage over some
+hundreds of nanoseconds, which is why the txo pins step at the next wake-up. Just
+after pd, while the held NMOS carries the ring-down current, the plates go 0.22 to
+0.45 V past the macro's rails (0.45 V at ff_hot, off_past_v of the wake-up bench), which
+no row holds and which stays open in `signoff/pending`.
+
+## Supply
+
+Every figure assumes the package model of `bench/package.spice`: the supply source
+with 0.05 ohm of regulator resistance and 10 nF of board decoupling at the pins, and
+two bond wires in parallel in each of vdd, vss, vddc and vssc (0.5 nH and 0.05 ohm a
+lead). The macro carries 1 nF of MOS decoupling on vdd behind a 0.4 ohm metal resistor,
+which puts the package resonance near 160 MHz, below Fc/3, with a Q near 2, and 150 pF
+behind 2 ohm on the clock path's vddc, near 410 MHz. About 8 pF a bank is drawn in the
+array. The ripple of the macro's vdd against its vss at peak is 23.5 to 32.8 mV (row
+ripple_peak, limit 100 mV). Supply power is taken at the source, so the package loss
+is counted in every efficiency.
+
+## Area
+
+The drawn bank array is 248.5 um by 69.1 um (17,170 um2), and the macro holds three of
+them (51,500 um2). The rest of the macro is not drawn yet, and its area is an estimate:
+
+| part | area, um2 | basis |
+|---|---|---|
+| three bank arrays | 51,500 | drawn |
+| core decoupling, 1 nF | 130,000 | thin-oxide MOS capacitance, about 7.7 fF/um2 |
+| clock-path decoupling, 150 pF | 19,500 | the same |
+| twelve muxes | 2,000 | 504 devices |
+| divider | 1,200 | 380 small devices |
+| input buffer | 1,000 | two 16 um MIM coupling capacitors and the inverters |
+| sequencer | 2,100 | the routed 46 um square of the OpenROAD flow |
+| routing, phase routes and guard rings | 30,000 | about 15% of the above |
+| macro | about 240,000 | 0.24 mm2 |
+
+The decoupling takes about 60% of the area.
+
+![The drawn bank array](txpa_array.png)
+
+## Noise
+
+ngspice has no periodic steady-state or periodic noise analysis, and its devices make no
+noise in a transient run. No noise figure of the switched output is given here. Any
+noise figure of this macro would be an estimate from a .noise analysis of one switching
+state, and would say so.
+
+## Figures and their runs
+
+| plot | generator | run |
+|---|---|---|
+| model_backoff.png | model/backoff.py (`make model-records`) | model, characterised by signoff sim signoff/txpa.toml model at tt and ss_hot, commit c46d869 |
+| spectrum.png, wake.png | tools/plots.py (`make plots`) | signoff sim of peak, fc3 and wake at tt, commit c46d869, extracted array and the rest schematic |
+| model_spur_map.png | model/spur_map.py (`make model-records`) | model, characterised at tt, commit c46d869 |
+| mode_change.png | model/mode_change.py (`make mode-change`) | signoff sim of mode_change at tt, commit c46d869, extracted array and the rest schematic |
+| txpa_array.png | tools/layout_png.py (`make layout-png`) | the drawn array |
