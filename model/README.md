@@ -34,6 +34,9 @@ it. A testbench that needs every step can clear `replay_enable`, and a trace tur
 Driven in the sequencer's order at FFFF with the typical parameters, the plant repeats about
 50 ns after `drv_en` rises. Its first microsecond then takes 7.3 CPU seconds in Icarus and each
 further microsecond about 1.9 seconds, against 132 seconds a microsecond stepped throughout.
+These three figures were measured on the model of the fifth attempt below; the current
+model takes about a quarter longer at a steady-state code and was not timed this way
+again. The whole sequencer testbench, with this model as plant, takes about 80 CPU s.
 After a change of `sel` and a fall of `drv_en` from a replayed period, every window's output
 matched the stepped run within 1e-5 dB.
 
