@@ -762,7 +762,7 @@ module txpa_model #(
       rows[0][0] += -hist_secondary_flux / h + hist_tune / c0;
       rows[0][1] += 3.0 * c0 * l_secondary_h / h + 3.0 * rs + r_load_ohm + h / (c_tune_f * c0);
 
-      // vdd: the lead's current less the pull-ups, the decoupling and the array's own capacitance
+      // vdd: the bond wires' current less the pull-ups, the decoupling and the array's own capacitance
       z_vdd = r_source_ohm + r_lead_ohm + c0 * l_lead_h / h;
       rows[1][0] += (vdd_v + l_lead_h * (c1 * lead_vdd_1 - c2 * lead_vdd_2) / h) / z_vdd;
       rows[1][2] += -1.0 / z_vdd;
