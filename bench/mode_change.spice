@@ -1,27 +1,12 @@
 daybreak_txpa macro, mode change while transmitting with the sequencer acting
 
-.include build/seq/txpa_seq.spice
-.include design/txpa_array.spice
-.include design/txpa_core.spice
-.include design/txpa_top.spice
-.include bench/combiner.spice
-.include bench/package.spice
-.options klu
-.param tref=20n
-
-* Supply through the package
+.include bench/top_fixture.spice
 vsup vsrc 0 {vdd}
-xpkg vsrc vdd vss vddc vssc estore txpa_package
 
-.include bench/carrier.spice
-
-* Reference clock and pd as in the wake-up bench
-* pd falls at 2 ns, 0.5 ns after a ref_clk edge, and stays low. ref_clk runs to
-* the end, with rising edges centred on 1.5 ns + k tref.
+* pd falls at 2 ns, 0.5 ns after a ref_clk edge, as in the wake-up bench, and
+* stays low. ref_clk runs to the end, with rising edges centred on 1.5 ns + k tref.
 vpd pd_s 0 pwl(0 {vdd} 1.5n {vdd} 2.5n 0)
 vref ref_s 0 pulse(0 {vdd} 1n 1n 1n {tref/2-1n} {tref})
-rref ref_s ref_clk 50
-rpd pd_s pd 50
 
 * Mode pins from 50 ohm sources with 1 ns edges
 * The code goes from 01 01 10 10 (positions 0 and 1 at Fc, 2 and 3 at Fc/3) to
@@ -47,10 +32,6 @@ rmode5 mode5_s mode5 50
 rmode6 mode6_s mode6 50
 rmode7 mode7_s mode7 50
 
-xtop vdd vss vddc vssc rf_inp rf_inn ref_clk pd mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7
-+ txo0 txo1 txo2 ready txpa_top
-xcomb txo0 txo1 txo2 out 0 txpa_combiner
-
 .save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(ready) v(xtop.drv_en)
 + v(xtop.sel0) v(xtop.sel1) v(xtop.sel2) v(xtop.sel3)
 + v(xtop.sel4) v(xtop.sel5) v(xtop.sel6) v(xtop.sel7)
@@ -60,7 +41,7 @@ xcomb txo0 txo1 txo2 out 0 txpa_combiner
 
 * Run 20 ns past the second drv_en edge
 * Each code is then read over the same span after its enable (13.4 to 20 ns).
-* The step and truncation tolerance are the wake-up bench's.
+* The step and truncation tolerance are the core runs'.
 .options trtol=15
 .tran 10p 161.5n 0 15p
 

@@ -2,6 +2,7 @@ daybreak_txpa macro in power-down, carrier and ref_clk running
 
 .param m0=1 m1=0 m2=1 m3=0 m4=0 m5=1 m6=0 m7=1
 .include bench/top_fixture.spice
+.include bench/static_mode.spice
 vsup vsrc 0 {vdd}
 
 vpd pd_s 0 {vdd}

@@ -2,6 +2,7 @@ daybreak_txpa macro, supply ramp with pd high and ref_clk stopped
 
 .param m0=1 m1=0 m2=1 m3=0 m4=0 m5=1 m6=0 m7=1
 .include bench/top_fixture.spice
+.include bench/static_mode.spice
 
 * Ramp the supply with pd tied to it and no reference clock
 * There is no reset port, so the flops power up in whatever state the ramp

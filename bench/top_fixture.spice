@@ -18,16 +18,6 @@ xpkg vsrc vdd vss vddc vssc estore txpa_package
 rref ref_s ref_clk 50
 rpd pd_s pd 50
 
-* Mode lines, static
-vmode0 mode0 0 {m0*vdd}
-vmode1 mode1 0 {m1*vdd}
-vmode2 mode2 0 {m2*vdd}
-vmode3 mode3 0 {m3*vdd}
-vmode4 mode4 0 {m4*vdd}
-vmode5 mode5 0 {m5*vdd}
-vmode6 mode6 0 {m6*vdd}
-vmode7 mode7 0 {m7*vdd}
-
 xtop vdd vss vddc vssc rf_inp rf_inn ref_clk pd mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7
 + txo0 txo1 txo2 ready txpa_top
 xcomb txo0 txo1 txo2 out 0 txpa_combiner

@@ -3,6 +3,7 @@ daybreak_txpa macro, wake-up and power-down with the sequencer acting
 * Mixed code: positions 0 and 1 at Fc (01), 2 and 3 at Fc/3 (10)
 .param m0=1 m1=0 m2=1 m3=0 m4=0 m5=1 m6=0 m7=1
 .include bench/top_fixture.spice
+.include bench/static_mode.spice
 vsup vsrc 0 {vdd}
 
 * pd falls at 2 ns, 0.5 ns after a ref_clk edge, the worst alignment. ref_clk

@@ -9,7 +9,6 @@ import re
 import subprocess
 import sys
 import textwrap
-import warnings
 from pathlib import Path
 
 import numpy as np
@@ -41,31 +40,19 @@ def progress(text):
 
 # Reading
 
+def load_tones():
+    specification = importlib.util.spec_from_file_location("tones_script", TONES)
+    tones_script = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(tones_script)
+    return tones_script
+
+
 def read_record(path):
-    if not os.path.isfile(path):
-        raise Failure(f"no data file {path}")
-    with open(path, encoding="ascii", errors="replace") as handle:
-        header = handle.readline().split()
-        body = handle.read()
-    if not header or header[0] != "time":
-        raise Failure(f"{path} has no column names")
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise Failure(f"{path} lacks columns {', '.join(missing)}")
+    tones_script = load_tones()
     try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore")
-            table = np.loadtxt(body.splitlines(), ndmin=2)
-    except ValueError as error:
-        raise Failure(f"{path} is garbled: {str(error).split(';')[0]}")
-    if table.shape[0] < 2 or table.shape[1] != len(header):
-        raise Failure(f"{path} holds {table.shape[0]} rows of {table.shape[1]} columns under {len(header)} names")
-    if not np.all(np.isfinite(table)):
-        raise Failure(f"{path} holds a value that is not finite")
-    record = {name: table[:, header.index(name)] for name in COLUMNS}
-    if np.any(np.diff(record["time"]) <= 0.0):
-        raise Failure(f"{path} has time that does not increase")
-    return record
+        return tones_script.read_record(path, COLUMNS)
+    except tones_script.Failure as error:
+        raise Failure(str(error))
 
 
 # Edges and pulses
@@ -220,9 +207,7 @@ def plot(record, rows, path, label):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    specification = importlib.util.spec_from_file_location("tones_script", TONES)
-    tones_script = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(tones_script)
+    tones_script = load_tones()
 
     # Slide one Fc/3 window along the load
     values = {row["figure"]: row["value"] for row in rows}

@@ -43,7 +43,7 @@ def mode_code(text):
 
 # Reading
 
-def read_record(path):
+def read_record(path, columns=COLUMNS):
     if not os.path.isfile(path):
         raise Failure(f"no data file {path}")
     try:
@@ -60,7 +60,7 @@ def read_record(path):
     repeated = sorted({name for name in header if header.count(name) > 1})
     if repeated:
         raise Failure(f"{path} repeats columns {', '.join(repeated)} (write it with wr_singlescale)")
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise Failure(f"{path} lacks columns {', '.join(missing)}")
 
@@ -79,7 +79,7 @@ def read_record(path):
         row, column = np.argwhere(~np.isfinite(table))[0]
         raise Failure(f"{path} holds {table[row, column]} in {header[column]} at data row {row + 1}")
 
-    record = {name: table[:, header.index(name)] for name in COLUMNS}
+    record = {name: table[:, header.index(name)] for name in columns}
     if np.any(np.diff(record["time"]) < 0):
         raise Failure(f"{path} has time running backwards")
     return record
