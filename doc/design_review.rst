@@ -106,9 +106,9 @@ missing part is listed in ``signoff/pending``.
      - Shorter core transients (33.2 ns, two Fc/3 periods read) and wake-up run
        (124 ns at a 20 ps cap), the budget restated from measured figures (row L1).
      - The README lists the CPU time of every bench, and each bench's ``minutes``
-       follows from it. The clean-clone CI run at a065059, with the model, the
-       sequencer's benches and flow and all four faults, took 144.2 CPU minutes,
-       22 minutes on 8 cores.
+       follows from it. The clean-clone CI runs at a065059 and 5fba7c8, with the
+       model, the sequencer's benches and flow and all four faults, took 144.2
+       and 144.1 CPU minutes, 22 and 24 minutes on 8 cores.
    * - R10
      - At peak the third carrier harmonic reaches the load about 10 dB below the
        carrier, and no row covers it.
@@ -168,8 +168,9 @@ found there and how each is covered now.
      - The clean-clone CI run's CPU time in ``doc/cputime.csv`` and the README, with a
        budget for each bench in ``doc/cpubudget.csv``: 138.0 CPU minutes at commit
        553a375, 153.1 for a second run of the same design at 99e8400 on a slower
-       machine state, 139.5 at e91466a and 137.6 at 062dfa5, and 144.2 at a065059
-       with the model, the sequencer's benches and flow and all four faults. The
+       machine state, 139.5 at e91466a and 137.6 at 062dfa5, 144.2 at a065059
+       and 144.1 at 5fba7c8 with the model, the sequencer's benches and flow and
+       all four faults. The
        project's 150 is held with little margin. Not met: the 110 once aimed at,
        after three recorded attempts (249, 151.5 and 138.0 minutes); the item stays
        in ``signoff/pending``.

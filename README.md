@@ -34,7 +34,7 @@ over the corners and mismatch samples of one run. Rows that are not met are also
 listed, with their reason, in `signoff/pending`.
 
 <!-- results: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit a065059; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit 5fba7c8; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
 'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the
 extracted bank array in all three bank positions with every other block on the schematic, the
 block benches are on the schematic, and array_pout is the extracted array alone. model_peak
@@ -54,8 +54,8 @@ the seq rows come from the sequencer's RTL, its gate netlist and its routed layo
 | spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -35.86 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
 | spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -48.53 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
 | wake | wake.wake_ns | <= 250 | 92.9 ns | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| pd_current | pd.idd_ua | <= 20 | 6 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
-| function_tt | wake.pout_dbm | >= 10 | 12.86 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
+| pd_current | pd.idd_ua | <= 20 | 6.047 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
+| function_tt | wake.pout_dbm | >= 10 | 12.87 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
 | function | wake.pout_dbm | >= 10 | 11.12 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
 | inbuf_start | inbuf_start.settle_ns | <= 40 | 16.39 ns | ss_hot | schematic | 4 | pass |
 | inbuf_loop | inbuf_loop.pm_deg | >= 60 | 88.68 deg | ss_cold | schematic | 4 | pass |
@@ -71,13 +71,13 @@ the seq rows come from the sequencer's RTL, its gate netlist and its routed layo
 | h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
 | h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | tt | extracted txpa_array, rest schematic | 4 | pass |
 | pd_noclk | wake.awake_off_v | <= 0.1 | 0.05036 V | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_order | wake.pd_order_ns | >= 2 | 3.634 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.002799 V | tt | extracted txpa_array, rest schematic | 4 | pass |
+| pd_order | wake.pd_order_ns | >= 2 | 3.625 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.003811 V | tt | extracted txpa_array, rest schematic | 4 | pass |
 | h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.3332 | tt sample 4 | extracted txpa_array, rest schematic | 20 | pass |
 | swing_fc3 | fc3.past_v | <= 0.2 | 0.6002 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
 | swing_mixed | mixed.past_v | <= 0.2 | 0.2705 V | ff_hot sample 3 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
 | turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.3912 V | ss_cold sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3284 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3302 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
 | ripple_peak | peak.ripple_mv | <= 100 | 32.83 mV | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
 | phase_step | div3_phase.phase_step_ps | <= 2 | 0.856 ps | ss_hot | schematic | 4 | pass |
 | shsmux_dead_rise | shsmux_deadtime.dead_rise_ps | >= 10 | 18.16 ps | ff_hot | schematic | 4 | pass |
@@ -130,9 +130,10 @@ corners; it too is listed in `signoff/pending`.
 
 ## CPU time
 
-The clean-clone run of `bash .ci/run` at commit a065059 took 144.2 CPU minutes
-(8,651 s user and system, `/usr/bin/time`) and 22.2 minutes on 8 cores, both
-configurations included, against the project's limit of 150 CPU minutes, so a 2-core
+The clean-clone run of `bash .ci/run` at commit 5fba7c8 took 144.1 CPU minutes
+(8,648 s user and system, `/usr/bin/time`) and 23.5 minutes on 8 cores, both
+configurations included (144.2 minutes at a065059, the same circuits before the macro
+decks shared one fixture), against the project's limit of 150 CPU minutes, so a 2-core
 machine needs about 75 minutes against CI's 120. It adds the model bench (its
 block decks and one transistor peak run at each corner), the SFDR check, the
 sequencer's testbench, reset test and OpenROAD flow, the mux dead-time rows and two
@@ -152,6 +153,7 @@ held without margin, and the 110 once aimed at is missed (`signoff/pending`).
 | commit 61d9940 | core runs: 15 ps cap with trtol 15, carrier without breakpoints, divider released at 6.5 ns, two Fc/3 periods ending at 33.2 ns, supply power less the stored-energy change; power-down runs set by the truncation error; wake-up: buffer biased on pd's release, BUF removed, run to 151 ns | 151.5 |
 | commit 553a375 | wake-up: retimers released with the ring and `drv_en` one cycle later, run to 128 ns | 138.0 |
 | commit a065059 | the model, the SFDR check, the sequencer's benches and flow, the mux rows and two faults added; wake-up capped at 20 ps and run to 124 ns; sequencer remapped for area | 144.2 |
+| commit 5fba7c8 | the macro decks share one fixture, the same circuits | 144.1 |
 
 Each bench's runs and CPU budget are in `doc/cpubudget.csv`, and `doc/cputime.csv`
 holds one run of each at tt and ss_hot from commit 553a375, with the benches added
@@ -418,8 +420,8 @@ deliberate test bug, must each be caught: a late divider phase (row phase_step a
 corner), a mux whose non-overlap delay is left out (row shsmux_dead_rise at every
 corner; it also moves the model's dead time and efficiency,
 `doc/fault_shsmux_model.csv`), a MIM half drawn small in the bank array (LVS against
-the schematic) and a one-cycle HOLD in the sequencer (row seq_bench). In the CI run at
-a065059 each was caught.
+the schematic) and a one-cycle HOLD in the sequencer (row seq_bench). In the CI runs at
+a065059 and 5fba7c8 each was caught.
 
 ## Ports of txpa_top
 

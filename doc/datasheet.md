@@ -67,7 +67,7 @@ array in every bank position, the rest on the schematic), schematic, model, or t
 sequencer's RTL, gate netlist or routed layout.
 
 <!-- rows: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit a065059.
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit 5fba7c8.
 
 | row | limit | worst | corner | margin | view | status |
 |---|---|---|---|---|---|---|
@@ -81,8 +81,8 @@ Written by tools/results.py from the clean-clone run of bash .ci/run at commit a
 | spur_fc3_stretch (stretch) | <= -40 dBc | -35.86 dBc | ss_hot sample 1 | -4.14 dBc | extracted txpa_array, rest schematic | printed |
 | spur_mixed_stretch (stretch) | <= -40 dBc | -48.53 dBc | ss_hot sample 1 | +8.53 dBc | extracted txpa_array, rest schematic | printed |
 | wake | <= 250 ns | 92.9 ns | ss_cold | +157 ns | extracted txpa_array, rest schematic | pass |
-| pd_current | <= 20 uA | 6 uA | ff_hot | +14 uA | extracted txpa_array, rest schematic | pass |
-| function_tt | >= 10 dBm | 12.86 dBm | tt | +2.86 dBm | extracted txpa_array, rest schematic | pass |
+| pd_current | <= 20 uA | 6.047 uA | ff_hot | +14 uA | extracted txpa_array, rest schematic | pass |
+| function_tt | >= 10 dBm | 12.87 dBm | tt | +2.87 dBm | extracted txpa_array, rest schematic | pass |
 | function | >= 10 dBm | 11.12 dBm | ss_cold | +1.12 dBm | extracted txpa_array, rest schematic | pass |
 | inbuf_start | <= 40 ns | 16.39 ns | ss_hot | +23.6 ns | schematic | pass |
 | inbuf_loop | >= 60 deg | 88.68 deg | ss_cold | +28.7 deg | schematic | pass |
@@ -98,18 +98,18 @@ Written by tools/results.py from the clean-clone run of bash .ci/run at commit a
 | h3_fc3 | >= 0.3 and <= 0.36  | 0.3331 | ff_hot | +0.0269 | extracted txpa_array, rest schematic | pass |
 | h3_wake | >= 0.3 and <= 0.36  | 0.3331 | tt | +0.0269 | extracted txpa_array, rest schematic | pass |
 | pd_noclk | <= 0.1 V | 0.05036 V | ss_hot | +0.0496 V | extracted txpa_array, rest schematic | pass |
-| pd_order | >= 2 ns | 3.634 ns | ff_hot | +1.63 ns | extracted txpa_array, rest schematic | pass |
-| pd_powerup | <= 0.1 V | 0.002799 V | tt | +0.0972 V | extracted txpa_array, rest schematic | pass |
+| pd_order | >= 2 ns | 3.625 ns | ff_hot | +1.63 ns | extracted txpa_array, rest schematic | pass |
+| pd_powerup | <= 0.1 V | 0.003811 V | tt | +0.0962 V | extracted txpa_array, rest schematic | pass |
 | h3_mixed | >= 0.3 and <= 0.36  | 0.3332 | tt sample 4 | +0.0268 | extracted txpa_array, rest schematic | pass |
 | swing_fc3 | <= 0.2 V | 0.6002 V | ss_cold | -0.4 V | extracted txpa_array, rest schematic | open, in signoff/pending |
 | swing_mixed | <= 0.2 V | 0.2705 V | ff_hot sample 3 | -0.0705 V | extracted txpa_array, rest schematic | open, in signoff/pending |
 | turnon_mixed | <= 0.3 V | 0.3912 V | ss_cold sample 1 | -0.0912 V | extracted txpa_array, rest schematic | open, in signoff/pending |
-| turnon_wake | <= 0.3 V | 0.3284 V | ss_cold | -0.0284 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| turnon_wake | <= 0.3 V | 0.3302 V | ss_cold | -0.0302 V | extracted txpa_array, rest schematic | open, in signoff/pending |
 | ripple_peak | <= 100 mV | 32.83 mV | ff_hot | +67.2 mV | extracted txpa_array, rest schematic | pass |
 | phase_step | <= 2 ps | 0.856 ps | ss_hot | +1.14 ps | schematic | pass |
 | shsmux_dead_rise | >= 10 ps | 18.16 ps | ff_hot | +8.16 ps | schematic | pass |
 | shsmux_dead_fall | >= 10 ps | 23.06 ps | ff_hot | +13.1 ps | schematic | pass |
-| array_pout | >= 9.23 dBm | 10.2 dBm | ss_hot | +0.97 dBm | extracted | pass |
+| array_pout | >= 9.23 dBm | 10.2 dBm | ss_hot | +0.969 dBm | extracted | pass |
 <!-- rows: end -->
 
 Stretch rows gate nothing. A row marked open in signoff/pending is not met, and its
