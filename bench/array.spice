@@ -34,12 +34,13 @@ xgn3 nsrc ng3 vdd vss gate_drive
 * Bank under test
 xarray vdd vss pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 drv0 drv1 drv2 drv3 txo txpa_array
 
-* One combiner transformer, its secondary closed by a third of the load and
-* three times the tuning capacitor
+* One combiner transformer, its primary closed on the macro's vss like a
+* return pin, its secondary closed by a third of the load and three times the
+* tuning capacitor
 .param lp=3.8n ls=6.2n kc=0.8 qcoil=12
 .param rp={2*3.14159265*fcar*lp/qcoil} rs={2*3.14159265*fcar*ls/qcoil}
 lpri txo pmid {lp}
-rpri pmid 0 {rp}
+rpri pmid vss {rp}
 lsec 0 smid {ls}
 rsec smid sout {rs}
 kcomb lpri lsec {kc}

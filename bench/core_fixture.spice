@@ -40,8 +40,8 @@ vsel6 sel6 0 {s6*vdd}
 vsel7 sel7 0 {s7*vdd}
 
 xcore vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 txpa_core
-xcomb txo0 txo1 txo2 out 0 txpa_combiner
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 rtn0 rtn1 rtn2 txpa_core
+xcomb txo0 txo1 txo2 rtn0 rtn1 rtn2 out 0 txpa_combiner
 
 * Run to 33.2 ns: tools/tones.py reads the last two Fc/3 periods (--periods 2 in
 * signoff/txpa.toml), which begin about 12 ns after the last bank starts. The step

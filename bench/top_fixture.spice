@@ -19,5 +19,5 @@ rref ref_s ref_clk 50
 rpd pd_s pd 50
 
 xtop vdd vss vddc vssc rf_inp rf_inn ref_clk pd mode0 mode1 mode2 mode3 mode4 mode5 mode6 mode7
-+ txo0 txo1 txo2 ready txpa_top
-xcomb txo0 txo1 txo2 out 0 txpa_combiner
++ txo0 txo1 txo2 rtn0 rtn1 rtn2 ready txpa_top
+xcomb txo0 txo1 txo2 rtn0 rtn1 rtn2 out 0 txpa_combiner

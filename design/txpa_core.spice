@@ -1,7 +1,7 @@
 * txpa_core: input buffer, divider, twelve muxes and three banks
 
 .subckt txpa_core vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 rtn0 rtn1 rtn2
 
 * Clock path, on its own supply pins
 * The drivers' current bounces the core's vss by about 0.3 V against the board
@@ -30,6 +30,13 @@ xmux2_2 vdd vss fc ph2 sel4 sel5 en2 awake pg2_2 ng2_2 txpa_shsmux
 xmux2_3 vdd vss fc ph2 sel6 sel7 en2 awake pg2_3 ng2_3 txpa_shsmux
 xarr2 vdd vss pg2_0 ng2_0 pg2_1 ng2_1 pg2_2 ng2_2 pg2_3 ng2_3
 + d2_0 d2_1 d2_2 d2_3 txo2 txpa_array
+
+* Return pins
+* Each primary closes on its own pin beside its txo, joined to vss at its bank
+* by a met5 strap, so the banks' carrier current stays off the vss lead.
+rrtn0 rtn0 vss sky130_fd_pr__res_generic_m5 w=20 l=40
+rrtn1 rtn1 vss sky130_fd_pr__res_generic_m5 w=20 l=40
+rrtn2 rtn2 vss sky130_fd_pr__res_generic_m5 w=20 l=40
 
 * Decoupling
 * MOS capacitors behind a metal damping resistor. The package's 1 nH resonates
