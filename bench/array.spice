@@ -8,10 +8,29 @@ daybreak_txpa bank array, four cells at Fc into one combiner transformer
 .include bench/package.spice
 .options klu
 
-* Supply through the board and one pin pair of the package
+* Supply through the board and the bank's share of the macro's supply
+* The three banks share one pin pair and the core's 1 nF of decoupling behind
+* 0.4 ohm, so one bank driving like the others sees three such leads in series
+* and a third of the decoupling behind three times the resistance. The bank's
+* carrier current closes through that decoupling since the primary returns to
+* the macro's vss.
 vsup vsrc 0 {vdd}
 xboard vsrc vboard eboard txpa_board
-xpkg vboard vdd vss elead txpa_leads
+xpkg0 vboard vdd1 vss1 elead0 txpa_leads
+xpkg1 vdd1 vdd2 vss2 vss1 elead1 txpa_leads_chain
+xpkg2 vdd2 vdd vss vss2 elead2 txpa_leads_chain
+rdamp vdd dec_g sky130_fd_pr__res_generic_m1 w=10 l=96
+xdec vss dec_g vss vss sky130_fd_pr__nfet_01v8 l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ mult=1893 m=1893
+
+* One more pin pair in series, between two nodes of each rail
+.subckt txpa_leads_chain vdd_in vdd vss vss_in e
+lvdd vdd_in vdd_w 0.5n
+rvdd vdd_w vdd 0.05
+lvss vss_in vss_w 0.5n
+rvss vss_w vss 0.05
+be e 0 v = 0
+.ends txpa_leads_chain
 
 * Gate drive like the mux's NOR outputs, on the macro supply
 * pg high turns the final PMOS on through the driver's three inverting stages.
@@ -32,7 +51,7 @@ xgp3 psrc pg3 vdd vss gate_drive
 xgn3 nsrc ng3 vdd vss gate_drive
 
 * Bank under test
-xarray vdd vss pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 drv0 drv1 drv2 drv3 txo txpa_array
+xarray vdd vss pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 drv0 drv1 drv2 drv3 txo vss txpa_array
 
 * One combiner transformer, its primary closed on the macro's vss like a
 * return pin, its secondary closed by a third of the load and three times the

@@ -19,11 +19,13 @@ xpkg vsrc vdd vss vddc vssc estore txpa_package
 * periods before div_rst_n. The divider retimes drv_en onto each bank's phase,
 * so the banks start 3 to 7 ns after drv_en.
 vawake awake_s 0 {vdd}
+vbleed bleed_s 0 pulse({vdd} 0 6.5n 100p 100p 1 2)
 vdiv div_s 0 pulse(0 {vdd} 6.5n 100p 100p 1 2)
 vret ret_s 0 pulse(0 {vdd} 7.5n 100p 100p 1 2)
 vdrv drv_s 0 pulse(0 {vdd} 8n 100p 100p 1 2)
 
 rawake awake_s awake 300
+rbleed bleed_s bleed 300
 rdiv div_s div_rst_n 300
 rret ret_s ret_rst_n 300
 rdrv drv_s drv_en 300
@@ -39,7 +41,7 @@ vsel5 sel5 0 {s5*vdd}
 vsel6 sel6 0 {s6*vdd}
 vsel7 sel7 0 {s7*vdd}
 
-xcore vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
+xcore vdd vss vddc vssc rf_inp rf_inn awake bleed div_rst_n ret_rst_n fc_en drv_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 rtn0 rtn1 rtn2 txpa_core
 xcomb txo0 txo1 txo2 rtn0 rtn1 rtn2 out 0 txpa_combiner
 
@@ -51,6 +53,6 @@ xcomb txo0 txo1 txo2 rtn0 rtn1 rtn2 out 0 txpa_combiner
 .tran 10p 33.2n 0 15p
 
 * The nodes that bench/core_measure.spice writes for tools/tones.py
-.save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(vddc) v(vssc) v(xcore.clk) v(xcore.clkb)
+.save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(vddc) v(vssc) v(xcore.clk) v(xcore.clkb) v(txo0) v(txo1) v(txo2)
 + v(xcore.d0_0) v(xcore.d0_1) v(xcore.d0_2) v(xcore.d0_3) v(xcore.d1_0) v(xcore.d1_1)
 + v(xcore.d1_2) v(xcore.d1_3) v(xcore.d2_0) v(xcore.d2_1) v(xcore.d2_2) v(xcore.d2_3)

@@ -38,7 +38,10 @@ let d2_0 = v(xcore.d2_0)
 let d2_1 = v(xcore.d2_1)
 let d2_2 = v(xcore.d2_2)
 let d2_3 = v(xcore.d2_3)
+let txo0 = v(txo0)
+let txo1 = v(txo1)
+let txo2 = v(txo2)
 set wr_singlescale
 set wr_vecnames
-wrdata tones.dat vload isupply vsupply vddm vssm estore d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3
+wrdata tones.dat vload isupply vsupply vddm vssm estore d0_0 d0_1 d0_2 d0_3 d1_0 d1_1 d1_2 d1_3 d2_0 d2_1 d2_2 d2_3 txo0 txo1 txo2
 .endc

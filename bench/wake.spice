@@ -50,6 +50,13 @@ let en_lag_ns = (en_off - drv_off)*1e9
 let pd_order_ns = (awake_off - en_off)*1e9
 print en_lag_ns pd_order_ns
 
+* Take the load's peak while the drivers wait
+* From pd's release until drv_en rises no carrier may reach the load; the
+* plates come down from vdd through their bleed devices meanwhile.
+meas tran drv_on when v(xtop.drv_en)=$&half rise=1
+let vload_abs = abs(v(out))
+meas tran burst_v max vload_abs from=2n to=$&drv_on
+
 * Check that pd alone has cleared awake, ref_clk stopped
 * The current in this window is mostly the floating bottom plates charging
 * through the final PMOS leakage (about 100 uA at ff_hot for some hundreds of ns),

@@ -1,6 +1,6 @@
 * txpa_core: input buffer, divider, twelve muxes and three banks
 
-.subckt txpa_core vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
+.subckt txpa_core vdd vss vddc vssc rf_inp rf_inn awake bleed div_rst_n ret_rst_n fc_en drv_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 rtn0 rtn1 rtn2
 
 * Clock path, on its own supply pins
@@ -12,24 +12,28 @@ xbuf vddc vssc rf_inp rf_inn awake clk clkb txpa_inbuf
 xdiv vddc vssc clk clkb awake div_rst_n ret_rst_n fc_en drv_en fc ph0 ph1 ph2 en0 en1 en2 txpa_div3
 
 * Cells: bank k takes ph_k and en_k, position p takes sel pair 2p, 2p+1 in every bank
-xmux0_0 vdd vss fc ph0 sel0 sel1 en0 awake pg0_0 ng0_0 txpa_shsmux
-xmux0_1 vdd vss fc ph0 sel2 sel3 en0 awake pg0_1 ng0_1 txpa_shsmux
-xmux0_2 vdd vss fc ph0 sel4 sel5 en0 awake pg0_2 ng0_2 txpa_shsmux
-xmux0_3 vdd vss fc ph0 sel6 sel7 en0 awake pg0_3 ng0_3 txpa_shsmux
+* The muxes hold the final NMOS on only from div_rst_n. Between awake and
+* div_rst_n each driver's bleed device brings its plate down from vdd over
+* about 12 ns, which the series-resonant combiner hardly passes; a hold at
+* awake stepped all twelve plates at once and rang the load.
+xmux0_0 vdd vss fc ph0 sel0 sel1 en0 div_rst_n pg0_0 ng0_0 txpa_shsmux
+xmux0_1 vdd vss fc ph0 sel2 sel3 en0 div_rst_n pg0_1 ng0_1 txpa_shsmux
+xmux0_2 vdd vss fc ph0 sel4 sel5 en0 div_rst_n pg0_2 ng0_2 txpa_shsmux
+xmux0_3 vdd vss fc ph0 sel6 sel7 en0 div_rst_n pg0_3 ng0_3 txpa_shsmux
 xarr0 vdd vss pg0_0 ng0_0 pg0_1 ng0_1 pg0_2 ng0_2 pg0_3 ng0_3
-+ d0_0 d0_1 d0_2 d0_3 txo0 txpa_array
-xmux1_0 vdd vss fc ph1 sel0 sel1 en1 awake pg1_0 ng1_0 txpa_shsmux
-xmux1_1 vdd vss fc ph1 sel2 sel3 en1 awake pg1_1 ng1_1 txpa_shsmux
-xmux1_2 vdd vss fc ph1 sel4 sel5 en1 awake pg1_2 ng1_2 txpa_shsmux
-xmux1_3 vdd vss fc ph1 sel6 sel7 en1 awake pg1_3 ng1_3 txpa_shsmux
++ d0_0 d0_1 d0_2 d0_3 txo0 bleed txpa_array
+xmux1_0 vdd vss fc ph1 sel0 sel1 en1 div_rst_n pg1_0 ng1_0 txpa_shsmux
+xmux1_1 vdd vss fc ph1 sel2 sel3 en1 div_rst_n pg1_1 ng1_1 txpa_shsmux
+xmux1_2 vdd vss fc ph1 sel4 sel5 en1 div_rst_n pg1_2 ng1_2 txpa_shsmux
+xmux1_3 vdd vss fc ph1 sel6 sel7 en1 div_rst_n pg1_3 ng1_3 txpa_shsmux
 xarr1 vdd vss pg1_0 ng1_0 pg1_1 ng1_1 pg1_2 ng1_2 pg1_3 ng1_3
-+ d1_0 d1_1 d1_2 d1_3 txo1 txpa_array
-xmux2_0 vdd vss fc ph2 sel0 sel1 en2 awake pg2_0 ng2_0 txpa_shsmux
-xmux2_1 vdd vss fc ph2 sel2 sel3 en2 awake pg2_1 ng2_1 txpa_shsmux
-xmux2_2 vdd vss fc ph2 sel4 sel5 en2 awake pg2_2 ng2_2 txpa_shsmux
-xmux2_3 vdd vss fc ph2 sel6 sel7 en2 awake pg2_3 ng2_3 txpa_shsmux
++ d1_0 d1_1 d1_2 d1_3 txo1 bleed txpa_array
+xmux2_0 vdd vss fc ph2 sel0 sel1 en2 div_rst_n pg2_0 ng2_0 txpa_shsmux
+xmux2_1 vdd vss fc ph2 sel2 sel3 en2 div_rst_n pg2_1 ng2_1 txpa_shsmux
+xmux2_2 vdd vss fc ph2 sel4 sel5 en2 div_rst_n pg2_2 ng2_2 txpa_shsmux
+xmux2_3 vdd vss fc ph2 sel6 sel7 en2 div_rst_n pg2_3 ng2_3 txpa_shsmux
 xarr2 vdd vss pg2_0 ng2_0 pg2_1 ng2_1 pg2_2 ng2_2 pg2_3 ng2_3
-+ d2_0 d2_1 d2_2 d2_3 txo2 txpa_array
++ d2_0 d2_1 d2_2 d2_3 txo2 bleed txpa_array
 
 * Return pins
 * Each primary closes on its own pin beside its txo, joined to vss at its bank
@@ -103,4 +107,5 @@ cw_en0 en0 vss 15f
 cw_en1 en1 vss 15f
 cw_en2 en2 vss 15f
 cw_awake awake vss 40f
+cw_bleed bleed vss 40f
 .ends txpa_core

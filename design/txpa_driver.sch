@@ -9,6 +9,7 @@ C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 180 0 0 {name=p3 lab=pg}
 C {ipin.sym} -300 220 0 0 {name=p4 lab=ng}
 C {opin.sym} -300 260 0 0 {name=p5 lab=out}
+C {ipin.sym} -300 300 0 0 {name=p6 lab=bleed}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MPp1
 L=0.15
 W=2.75
@@ -177,6 +178,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 700 1540 0 0 {name=MNbl
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 120 130 0 1 {name=l2 lab=p1}
 C {lab_pin.sym} 80 100 0 0 {name=l3 lab=pg}
@@ -225,6 +240,10 @@ C {lab_pin.sym} 120 1510 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 120 1570 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 80 1540 0 0 {name=l47 lab=gn}
 C {lab_pin.sym} 120 1540 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 720 1510 0 1 {name=l49 lab=out}
+C {lab_pin.sym} 720 1570 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 680 1540 0 0 {name=l51 lab=bleed}
+C {lab_pin.sym} 720 1540 0 1 {name=l52 lab=vss}
 T {PMOS chain, three stages (gp = !pg)} -100 -10 0 0 0.4 0.4 {}
 T {fanout 3.4, loads the NOR lightly} 40 150 0 0 0.15 0.15 {}
 T {balanced edges} 640 150 0 0 0.15 0.15 {}
@@ -239,3 +258,4 @@ T {balanced edges} 640 1110 0 0 0.15 0.15 {}
 T {fanout 4.7, turns the final NMOS on; L=0.16, off in sleep: 6x less leakage, width up 10% for drive} 40 1350 0 0 0.15 0.15 {}
 T {turns the final NMOS off} 640 1350 0 0 0.15 0.15 {}
 T {12 ohm triode at tt, 1.8 V, 16 ohm at ss_hot} 40 1590 0 0 0.15 0.15 {}
+T {bleed: takes the plate from vdd to vss in about 12 ns at wake-up, before the final NMOS holds it} 640 1590 0 0 0.15 0.15 {}

@@ -26,5 +26,8 @@ T {ng} -75 64 0 0 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=out dir=out}
 L 7 80 10 100 10 {}
 T {out} 75 4 0 1 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=bleed dir=in}
+L 7 -100 90 -80 90 {}
+T {bleed} -75 84 0 0 0.2 0.2 {}
 T {@symname} -60 -40 0 0 0.25 0.25 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}

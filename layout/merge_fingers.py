@@ -14,8 +14,23 @@ def number(text):
     return float(text)
 
 
-def subckt_ports(path, name):
+def logical_lines(path):
+    """Lines of a SPICE file with their + continuations joined."""
+    pending = None
     for line in open(path):
+        line = line.rstrip("\n")
+        if line.startswith("+") and pending is not None:
+            pending += " " + line[1:]
+            continue
+        if pending is not None:
+            yield pending
+        pending = line
+    if pending is not None:
+        yield pending
+
+
+def subckt_ports(path, name):
+    for line in logical_lines(path):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
             return words[2:]
@@ -44,7 +59,7 @@ def main():
     others = []
     inside = False
     fingers = 0
-    for line in open(args.magic):
+    for line in logical_lines(args.magic):
         words = line.split()
         if not words:
             continue

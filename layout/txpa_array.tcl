@@ -13,6 +13,7 @@ set size(MPn2)  {pfet_01v8  13.8  0.16  4}
 set size(MNn2)  {nfet_01v8  4.5   0.15  1}
 set size(MPout) {pfet_01v8  308   0.15  56}
 set size(MNout) {nfet_01v8  77    0.15  14}
+set size(MNbl)  {nfet_01v8  2     1     1}
 
 # MOS capacitors: L, finger width beside the final stage
 # The area under the MIM units is left without MOS capacitors, because the
@@ -180,7 +181,7 @@ proc capfingers {width} {
 
 # Label a port on metal
 # A port drawn in several pieces keeps one index, taken from the schematic's order.
-set order {vdd vss pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 drv0 drv1 drv2 drv3 txo}
+set order {vdd vss pg0 ng0 pg1 ng1 pg2 ng2 pg3 ng3 drv0 drv1 drv2 drv3 txo bleed}
 proc label_on {name layer x1 y1 x2 y2} {
     box values [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
     label $name c $layer
@@ -203,6 +204,9 @@ set hn [expr {$hn + 2.1}]
 set hf [expr {$hf + 2.19}]
 
 # Plan the rows, bottom up
+# The bleed rail runs on met1 under the vss bus along the lower edge.
+set y_rail1 0.08
+set y_rail [expr {$y_rail1 + 0.2}]
 set y_vss [expr {0.5 + $bus_width / 2}]
 set y_nrow [expr {$bus_width + 1.5 + $hn / 2}]
 set y_mid [expr {$y_nrow + $hn / 2 + 1.0}]
@@ -226,7 +230,8 @@ set x_pout [expr {$x_p3 + max([devwidth MPp3], [devwidth MNp3]) + $stage_gap}]
 set x_nout [expr {$x_pout + [devwidth MPout] + $stage_gap}]
 set x_n2 [expr {$x_nout - $stage_gap - max([devwidth MPn2], [devwidth MNn2])}]
 set x_n1 [expr {$x_n2 - $stage_gap - max([devwidth MPn1], [devwidth MNn1])}]
-set x_right [expr {$x_nout + [devwidth MNout] + 0.8}]
+set x_bleed [expr {$x_nout + [devwidth MNout] + $stage_gap}]
+set x_right [expr {$x_bleed + [devwidth MNbl] + 0.8}]
 set column [expr {$x_right + 1.0 + 0.8}]
 set end_left 3.0
 set width [expr {$end_left + 4 * $column + 5.4}]
@@ -302,6 +307,16 @@ for {set unit 0} {$unit < 4} {incr unit} {
     bar [expr {[xfirst $dno source] - 0.13}] [expr {[dict get $dno ringx] + 0.15}] $y_vss2 0.6 1
     stripes $dpo drain $y_out
     stripes $dno drain $y_out
+
+    # Place the bleed device beside the final NMOS, its gate down to the bleed rail
+    set dbl [place MNbl [expr {$x0 + $x_bleed}] $y_final]
+    stripes $dbl source $y_vss2
+    ringtap $dbl $y_vss2
+    bar [expr {[xfirst $dbl source] - 0.13}] [expr {[dict get $dbl ringx] + 0.15}] $y_vss2 0.6 1
+    stripes $dbl drain $y_out
+    set gbl [dict get $dbl gx]
+    rect metal2 [expr {$gbl - 0.15}] $y_rail1 [expr {$gbl + 0.15}] [dict get $dbl ytop]
+    pad via1 $gbl $y_rail 0.26 0.26
     gateto $dpo $y_mid
     gateto $dno $y_mid
 
@@ -320,7 +335,7 @@ for {set unit 0} {$unit < 4} {incr unit} {
 
     # Join the drains and the bottom plates
     set xo1 [expr {[xfirst $dpo drain] - 0.13}]
-    set xo2 [expr {[xlast $dno drain] + 0.13}]
+    set xo2 [expr {[xlast $dbl drain] + 0.13}]
     bar $xo1 $xo2 $y_out 0.8 1
     label_on drv$unit metal2 $xo1 [expr {$y_out - 0.4}] [expr {$xo1 + 1.0}] [expr {$y_out + 0.4}]
     set xm [expr {$x0 + ($column - 2 * $mim_w - 1.5) / 2}]
@@ -367,6 +382,10 @@ set x1 [expr {$end_left + 0.9}]
 set x2 [expr {$end_left + 4 * $column + 4.9}]
 rect metal5 $x1 [expr {$y_vss2 - $bus_width / 2}] $x2 [expr {$y_vss2 + $bus_width / 2}]
 rect via4 [expr {$x1 + 0.4}] [expr {$y_vss2 - $bus_width / 2 + 0.4}] [expr {$x2 - 0.4}] [expr {$y_vss2 + $bus_width / 2 - 0.4}]
+
+# Join the bleed gates on their rail and label it at the left end
+rect metal1 0 $y_rail1 $width [expr {$y_rail1 + 0.4}]
+label_on bleed metal1 0 $y_rail1 1 [expr {$y_rail1 + 0.4}]
 
 # Join the top plates
 rect metal4 0 [expr {$y_txo - 1.5}] $width [expr {$y_txo + 1.5}]

@@ -190,7 +190,8 @@ def array_probe(netlist):
     gates = {}
     for line in body:
         words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and words[1] == plate:
+        # The bleed device's gate is a port; the final devices' gates are not
+        if len(words) > 5 and words[0][0] in "xXmM" and words[1] == plate and words[2] not in ports:
             model = words[5].lower()
             side = "up" if "pfet" in model else "down" if "nfet" in model else None
             if side in gates and gates[side] != words[2]:

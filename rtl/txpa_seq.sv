@@ -7,6 +7,7 @@ module txpa_seq #(
   input  logic       pd,
   input  logic [7:0] mode,
   output logic       awake,
+  output logic       bleed,
   output logic       div_rst_n,
   output logic       ret_rst_n,
   output logic       drv_en,
@@ -40,6 +41,13 @@ module txpa_seq #(
   // later, against the buffer's 17.5 ns at worst. awake falls only once the
   // delay chain has passed pd, after drv_en, with div_rst_n.
   assign awake = div_rst_n | ~pd;
+
+  // Bleed the bottom plates down while the divider is held
+  // The plates float up to vdd in power-down. Each driver's small bleed device
+  // brings its plate down over about 12 ns from pd's release, and the muxes
+  // hold the plates from div_rst_n on, so no step reaches the combiner. The
+  // kit cell drives the twelve bleed gates and the wire across the banks.
+  sky130_fd_sc_hd__nor2_2 u_bleed (.A(pd), .B(div_rst_n), .Y(bleed));
 
   // Gate the clock in OFF
   // awake is high exactly when the state is not OFF or pd is low, so it opens

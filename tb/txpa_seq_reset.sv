@@ -12,7 +12,7 @@ module txpa_seq_reset;
   logic       clock_on = 1'b0;
   logic       pd = 1'b0;
   logic [7:0] mode = '0;
-  wire        awake, div_rst_n, ret_rst_n, drv_en, fc_en, ready;
+  wire        awake, bleed, div_rst_n, ret_rst_n, drv_en, fc_en, ready;
   wire  [7:0] sel;
 
   int seed;
@@ -27,7 +27,7 @@ module txpa_seq_reset;
     .ref_clk, .pd,
     .\mode[0] (mode[0]), .\mode[1] (mode[1]), .\mode[2] (mode[2]), .\mode[3] (mode[3]),
     .\mode[4] (mode[4]), .\mode[5] (mode[5]), .\mode[6] (mode[6]), .\mode[7] (mode[7]),
-    .awake, .div_rst_n, .ret_rst_n, .drv_en, .fc_en,
+    .awake, .bleed, .div_rst_n, .ret_rst_n, .drv_en, .fc_en,
     .\sel[0] (sel[0]), .\sel[1] (sel[1]), .\sel[2] (sel[2]), .\sel[3] (sel[3]),
     .\sel[4] (sel[4]), .\sel[5] (sel[5]), .\sel[6] (sel[6]), .\sel[7] (sel[7]),
     .ready
@@ -55,7 +55,7 @@ module txpa_seq_reset;
   `include "seq_deposit.svh"
 
   // Count toggles once power-down has settled
-  always @(awake or div_rst_n or ret_rst_n or drv_en or fc_en or sel or ready)
+  always @(awake or bleed or div_rst_n or ret_rst_n or drv_en or fc_en or sel or ready)
     if (quiet) toggles++;
 
   // Check one output bit against its power-down value
@@ -82,6 +82,7 @@ module txpa_seq_reset;
     #(RESET_DELAY_NS);
 
     expect_low(awake, "awake");
+    expect_low(bleed, "bleed");
     expect_low(div_rst_n, "div_rst_n");
     expect_low(ret_rst_n, "ret_rst_n");
     expect_low(drv_en, "drv_en");

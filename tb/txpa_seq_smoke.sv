@@ -7,7 +7,7 @@ module txpa_seq_smoke;
   logic       ref_clk = 1'b0;
   logic       pd = 1'b1;
   logic [7:0] mode = 8'b1010_0101;
-  logic       awake, div_rst_n, ret_rst_n, drv_en, fc_en, ready;
+  logic       awake, bleed, div_rst_n, ret_rst_n, drv_en, fc_en, ready;
   logic [7:0] sel;
   int         errors = 0;
   realtime    release_time;
@@ -39,9 +39,9 @@ module txpa_seq_smoke;
     #95 pd = 1'b0;
     release_time = $realtime;
     wait (awake === 1'b1);
-    expect_true(div_rst_n === 1'b0 && drv_en === 1'b0, "awake first");
+    expect_true(div_rst_n === 1'b0 && drv_en === 1'b0 && bleed === 1'b1, "awake and bleed first");
     wait (div_rst_n === 1'b1);
-    #2 expect_true(ret_rst_n === 1'b1 && drv_en === 1'b0, "div_rst_n and ret_rst_n together, before drv_en");
+    #2 expect_true(ret_rst_n === 1'b1 && drv_en === 1'b0 && bleed === 1'b0, "div_rst_n and ret_rst_n together, before drv_en, bleed off");
     #13 expect_true(drv_en === 1'b0, "drv_en a reference cycle later");
     wait (drv_en === 1'b1);
     expect_true($realtime - release_time <= 180, $sformatf("drv_en %0.0f ns after release", $realtime - release_time));
@@ -56,7 +56,7 @@ module txpa_seq_smoke;
     // Assert pd with ref_clk running
     #47 pd = 1'b1;
     #0.1 expect_true(drv_en === 1'b0, "drv_en cleared at once by pd");
-    #30 expect_true(awake === 1'b0 && div_rst_n === 1'b0 && sel === 8'h00, "pd clears the rest");
+    #30 expect_true(awake === 1'b0 && bleed === 1'b0 && div_rst_n === 1'b0 && sel === 8'h00, "pd clears the rest");
 
     // Release pd, wake, then assert pd with ref_clk stopped
     pd = 1'b0;

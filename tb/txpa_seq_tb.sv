@@ -28,7 +28,7 @@ module txpa_seq_harness #(
   logic       clock_on = 1'b1;
   logic       pd = 1'b1;
   logic [7:0] mode = '0;
-  logic       awake, div_rst_n, ret_rst_n, drv_en, fc_en, ready;
+  logic       awake, bleed, div_rst_n, ret_rst_n, drv_en, fc_en, ready;
   logic [7:0] sel;
   real        pout_dbm, phase_err_deg;
   logic       runt;
@@ -37,7 +37,7 @@ module txpa_seq_harness #(
   int failures = 0;
 
   txpa_seq dut (
-    .ref_clk, .pd, .mode, .awake, .div_rst_n, .ret_rst_n, .drv_en, .fc_en, .sel, .ready
+    .ref_clk, .pd, .mode, .awake, .bleed, .div_rst_n, .ret_rst_n, .drv_en, .fc_en, .sel, .ready
   );
 
   if (PLANT) begin : g_plant
@@ -108,8 +108,9 @@ module txpa_seq_harness #(
 
   // Check the output relations at every falling edge
   always @(negedge ref_clk) if ($realtime > 50) begin
-    check((^{awake, div_rst_n, ret_rst_n, drv_en, fc_en, sel, ready}) !== 1'bx,
+    check((^{awake, bleed, div_rst_n, ret_rst_n, drv_en, fc_en, sel, ready}) !== 1'bx,
           "an output is unknown");
+    check(bleed === (awake & ~div_rst_n & ~pd), "bleed outside the wait between pd's release and div_rst_n");
     check(ready === drv_en, "ready differs from drv_en");
     check(ret_rst_n === div_rst_n, "ret_rst_n differs from div_rst_n");
     check(drv_en !== 1'b1 || (div_rst_n === 1'b1 && awake === 1'b1),
@@ -129,7 +130,7 @@ module txpa_seq_harness #(
   // A clock stopped high leaves the gated clock high until ref_clk falls, so
   // only its rising edges count.
   bit quiet = 1'b0;
-  always @(awake or div_rst_n or ret_rst_n or drv_en or fc_en or sel or ready)
+  always @(awake or bleed or div_rst_n or ret_rst_n or drv_en or fc_en or sel or ready)
     if (quiet) check(1'b0, "an output toggled in power-down");
   always @(posedge dut.gclk)
     if (quiet) check(1'b0, "the gated clock ran in power-down");
@@ -187,6 +188,7 @@ module txpa_seq_harness #(
 
     `AWAIT(awake === 1'b1, 1.0, "awake rises at once on pd's release")
     check(div_rst_n === 1'b0 && drv_en === 1'b0, "the divider and the drivers wait for the synchroniser");
+    check(bleed === 1'b1, "bleed rises with awake");
 
     `AWAIT(div_rst_n === 1'b1, 5 * PERIOD, "div_rst_n rises after pd's release")
     check(edges - release_edges == 3,
@@ -195,6 +197,7 @@ module txpa_seq_harness #(
     check(ret_rise_time - div_rise_time <= 2.0 && ret_rise_time >= div_rise_time,
           "div_rst_n and ret_rst_n rise together");
     check(drv_en === 1'b0, "drv_en low while the divider starts");
+    check(bleed === 1'b0, "bleed falls with div_rst_n's rise");
     check(sel === decode(value), $sformatf("sel %b loaded on the edge into DIV for mode %b", sel, value));
     div_edges = edges;
 
@@ -239,7 +242,7 @@ module txpa_seq_harness #(
     check(drv_en === 1'b0, {"drv_en clears at once on pd in ", state});
     `AWAIT(ready === 1'b0, 2.0, {"ready follows drv_en in ", state})
     #30;
-    check({awake, div_rst_n, ret_rst_n, drv_en, fc_en, sel, ready} === '0,
+    check({awake, bleed, div_rst_n, ret_rst_n, drv_en, fc_en, sel, ready} === '0,
           {"every output is low after the power-down delay in ", state});
     if (was_awake)
       check(awake_fall_time >= drv_fall_time, {"awake falls after drv_en in ", state});

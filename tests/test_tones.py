@@ -81,6 +81,7 @@ def record(time, code="TTTT", load=None, **columns):
 
 def write(path, time, data):
     names = ["time", "vload", "isupply", "vsupply", "vddm", "vssm", "estore"] + DRIVERS
+    names += [name for name in ("txo0", "txo1", "txo2") if name in data]
     table = np.column_stack([time] + [data[name] for name in names[1:]])
     row = " ".join(["% .8e"] * len(names)) + " \n"
     header = "".join(f" {name:<15}" for name in names) + "\n"
@@ -363,6 +364,30 @@ def test_excursion_and_ripple(tmp_path, grid):
     assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.5)
 
 
+def test_vss_against_the_board(tmp_path, grid):
+    data = record(grid, "FFFF", load=tone(grid, 1.2, FC))
+    data["vssm"] = tone(grid, 0.05, FC, 0.3) + 0.02
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "FFFF")
+    assert figures["vss_max_v"] == pytest.approx(0.07, abs=0.001)
+    assert figures["vss_min_v"] == pytest.approx(-0.03, abs=0.001)
+
+
+def test_txo_extremes(tmp_path, grid):
+    data = record(grid, "FFFF", load=tone(grid, 1.2, FC))
+    data["txo0"] = tone(grid, 2.0, FC)
+    data["txo1"] = tone(grid, 2.0, FC) - 0.6 * np.exp(-(((grid - FC3 - 0.5 * CARRIER) / 20e-12) ** 2))
+    data["txo2"] = tone(grid, 2.0, FC) + 0.4 * np.exp(-(((grid - 6 * FC3) / 20e-12) ** 2))
+    figures = passes(write(tmp_path / "tones.dat", grid, data), "FFFF", "--txo")
+    assert figures["txo_max_v"] == pytest.approx(2.4, abs=0.01)
+    assert figures["txo_min_v"] == pytest.approx(-2.6, abs=0.01)
+
+
+def test_txo_missing(tmp_path, grid):
+    data = record(grid, "FFFF", load=tone(grid, 1.2, FC))
+    data["txo0"] = tone(grid, 2.0, FC)
+    fails(write(tmp_path / "tones.dat", grid, data), "FFFF", "--txo", reason="lacks columns txo1, txo2")
+
+
 # Absent tones
 
 def test_absent_load_carrier(tmp_path, grid):
@@ -463,7 +488,7 @@ def test_command_line(tmp_path, grid):
     assert names == ["pout_dbm", "pdc_mw", "eff_pct", "harm3_dbc", "spur1_dbc", "spur2_dbc", "spur_dbc",
                      "bank_dbc", "h3_ratio", "h3_loaded", "phase_err_deg", "step0_deg", "amp0_pct", "step1_deg",
                      "amp1_pct", "step2_deg", "amp2_pct", "vmax_v", "vmin_v", "past_v", "turnon_past_v",
-                     "ripple_mv"]
+                     "ripple_mv", "vss_max_v", "vss_min_v"]
 
     result = subprocess.run(command[:-4] + ["--data", str(tmp_path / "absent.dat")],
                             capture_output=True, text=True, timeout=60)

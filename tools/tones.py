@@ -16,6 +16,7 @@ SETTLED_DEG = 5.0
 RATIO_FLOOR = 1e-15
 DRIVERS = [f"d{bank}_{position}" for bank in range(3) for position in range(4)]
 COLUMNS = ["time", "vload", "isupply", "vsupply", "vddm", "vssm", "estore"] + DRIVERS
+TOPS = ["txo0", "txo1", "txo2"]
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -292,9 +293,17 @@ class Analysis:
         if np.any(time > stop):
             figures["off_past_v"] = float(past[time > stop].max())
 
-        # Take the ripple on the macro's supply
+        # Take the ripple on the macro's supply, and its vss against the board
         rail = (record["vddm"] - record["vssm"])[steady]
         figures["ripple_mv"] = 1e3 * float(rail.max() - rail.min())
+        figures["vss_max_v"] = float(record["vssm"][steady].max())
+        figures["vss_min_v"] = float(record["vssm"][steady].min())
+
+        # Take the bank outputs' extremes over the whole record, for the pads' clamps
+        if all(name in record for name in TOPS):
+            tops = np.array([record[name] for name in TOPS])
+            figures["txo_max_v"] = float(tops.max())
+            figures["txo_min_v"] = float(tops.min())
         self.vdd = vdd
         self.final = carrier
         return figures
@@ -335,7 +344,7 @@ def run(arguments):
     if path is None:
         path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tones.dat")
     progress(f"reading {path}")
-    record = read_record(path)
+    record = read_record(path, COLUMNS + (TOPS if arguments.txo else []))
     time = record["time"]
     progress(f"{len(time)} points from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, code {arguments.code}")
 
@@ -364,6 +373,7 @@ def main(argv=None):
     parser.add_argument("--pd-release", type=spice_number, help="power-down release time, s")
     parser.add_argument("--pd-assert", type=spice_number, help="power-down assertion time, s")
     parser.add_argument("--full-dbm", type=float, default=16.7, help="load carrier at full scale, dBm")
+    parser.add_argument("--txo", action="store_true", help="the record holds txo0 to txo2; print their extremes")
     arguments = parser.parse_args(argv)
     if arguments.periods < 1:
         parser.error("--periods must be at least 1")

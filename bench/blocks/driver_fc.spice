@@ -30,15 +30,15 @@ rawake awake vdd_aux 1k
 
 * positions 0 and 1 at Fc
 xmux0 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg0 ng0 txpa_shsmux
-xdrv0 vdd 0 pg0 ng0 out0 txpa_driver
+xdrv0 vdd 0 pg0 ng0 out0 0 txpa_driver
 xmux1 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg1 ng1 txpa_shsmux
-xdrv1 vdd 0 pg1 ng1 out1 txpa_driver
+xdrv1 vdd 0 pg1 ng1 out1 0 txpa_driver
 
 * positions 2 and 3 at Fc/3
 xmux2 vdd_mux3 0 fc ph sel_off sel_on drv_en awake pg2 ng2 txpa_shsmux
-xdrv2 vdd_mux3 0 pg2 ng2 out2 txpa_driver
+xdrv2 vdd_mux3 0 pg2 ng2 out2 0 txpa_driver
 xmux3 vdd_mux3 0 fc ph sel_off sel_on drv_en awake pg3 ng3 txpa_shsmux
-xdrv3 vdd_mux3 0 pg3 ng3 out3 txpa_driver
+xdrv3 vdd_mux3 0 pg3 ng3 out3 0 txpa_driver
 
 * bottom-plate wire estimates and the bank
 vprobe out0 bot0 0
@@ -56,10 +56,10 @@ rprim mid 0 25
 rhigh in_high vdd_aux 1k
 rlow in_low 0 1k
 xmuxh vdd_stat 0 in_high in_low sel_fc sel_fc3 drv_en awake pgh ngh txpa_shsmux
-xdrvh vdd_stat 0 pgh ngh outh txpa_driver
+xdrvh vdd_stat 0 pgh ngh outh 0 txpa_driver
 ih outh 0 1m
 xmuxl vdd_stat 0 in_low in_low sel_fc sel_fc3 drv_en awake pgl ngl txpa_shsmux
-xdrvl vdd_stat 0 pgl ngl outl txpa_driver
+xdrvl vdd_stat 0 pgl ngl outl 0 txpa_driver
 il 0 outl 1m
 
 .control

@@ -27,7 +27,7 @@ rawake awake_src awake 1k
 
 * cell under test
 xmux vdd 0 fc ph sel_fc sel_fc3 drv_en awake pg ng txpa_shsmux
-xdrv vdd 0 pg ng out txpa_driver
+xdrv vdd 0 pg ng out 0 txpa_driver
 
 * one cell's load: wire estimate, 2.0 pF unit, 4 x 3.8 nH and 4 x 25 ohm
 cwire out 0 50f

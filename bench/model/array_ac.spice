@@ -10,7 +10,7 @@ rgon gon vdd 1k
 rgoff goff 0 1k
 
 * Switches: cell 0 pulled up, cell 1 pulled down, cells 2 and 3 off
-xsw vdd 0 gon goff goff gon goff goff goff goff s0 s1 s2 s3 stop txpa_array
+xsw vdd 0 gon goff goff gon goff goff goff goff s0 s1 s2 s3 stop 0 txpa_array
 iup s0 0 {iprobe}
 idown 0 s1 {iprobe}
 vs2 s2 0 {vdd/2}
@@ -18,7 +18,7 @@ vs3 s3 0 {vdd/2}
 vstop stop 0 0
 
 * Units and top plate: every plate held at mid-rail, the top plate driven
-xunit vdd 0 goff goff goff goff goff goff goff goff u0 u1 u2 u3 utop txpa_array
+xunit vdd 0 goff goff goff goff goff goff goff goff u0 u1 u2 u3 utop 0 txpa_array
 vu0 u0 0 {vdd/2}
 vu1 u1 0 {vdd/2}
 vu2 u2 0 {vdd/2}
@@ -26,7 +26,7 @@ vu3 u3 0 {vdd/2}
 vutop utop 0 dc 0 ac 1
 
 * Plates with both switches off, driven at three levels, top plate held
-xplate vdd 0 goff goff goff goff goff goff goff goff p0 p1 p2 p3 ptop txpa_array
+xplate vdd 0 goff goff goff goff goff goff goff goff p0 p1 p2 p3 ptop 0 txpa_array
 vp0 p0 0 dc {0.1*vdd} ac 1
 vp1 p1 0 dc {0.5*vdd} ac 1
 vp2 p2 0 dc {0.9*vdd} ac 1
@@ -34,7 +34,7 @@ vp3 p3 0 {vdd/2}
 vptop ptop 0 0
 
 * The bank's own supply capacitance, every switch off and every plate held
-xrail rail 0 goff goff goff goff goff goff goff goff r0 r1 r2 r3 rtop txpa_array
+xrail rail 0 goff goff goff goff goff goff goff goff r0 r1 r2 r3 rtop 0 txpa_array
 vrail rail 0 dc {vdd} ac 1
 vr0 r0 0 0
 vr1 r1 0 0
@@ -47,9 +47,9 @@ vrtop rtop 0 0
 vdecap decap_vdd 0 dc {vdd} ac 1
 
 * The driver's own output, both sides off, at the same three levels
-xd0 vdd 0 goff goff d0 txpa_driver
-xd1 vdd 0 goff goff d1 txpa_driver
-xd2 vdd 0 goff goff d2 txpa_driver
+xd0 vdd 0 goff goff d0 0 txpa_driver
+xd1 vdd 0 goff goff d1 0 txpa_driver
+xd2 vdd 0 goff goff d2 0 txpa_driver
 vd0 d0 0 dc {0.1*vdd} ac 1
 vd1 d1 0 dc {0.5*vdd} ac 1
 vd2 d2 0 dc {0.9*vdd} ac 1

@@ -25,7 +25,7 @@ rawake awake vdd_aux 1k
 
 * Cell under test, loaded as one of four cells on a primary
 xmux vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg ng txpa_shsmux
-xdrv vdd_drv 0 pg ng out txpa_driver
+xdrv vdd_drv 0 pg ng out 0 txpa_driver
 vprobe out plate 0
 cwire plate 0 50f
 xcua top plate sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1
@@ -40,7 +40,7 @@ rload mid 0 100
 * is the extracted txpa_array with the first cell's two final gates brought
 * out; model/characterise.py writes it from the netlist.
 xmuxh vdd_muxh 0 fc ph sel_fc sel_fc3 drv_en awake pgh ngh txpa_shsmux
-xarrh vdd_drvh 0 pgh ngh 0 0 0 0 0 0 held held held held 0 gph gnh txpa_array_probe
+xarrh vdd_drvh 0 pgh ngh 0 0 0 0 0 0 held held held held 0 0 gph gnh txpa_array_probe
 vheld held 0 {vdd/2}
 
 .control
