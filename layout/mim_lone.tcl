@@ -1,0 +1,33 @@
+# Lone MIM half, drawn and extracted like the bank's
+
+crashbackups stop
+drc off
+cellname rename (UNNAMED) mim_lone
+load mim_lone
+
+# Draw one half as the bank does
+set side $::env(MIM_SIDE)
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C1 w $side l $side
+select clear
+
+# Label both plates
+box values 1um 1um 2um 2um
+label top c metal4
+port make 1
+box values -0.5um -0.5um 0um 0um
+label bottom c metal3
+port make 2
+
+# Extract its capacitance as the bank's extraction does
+select top cell
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice merge none
+ext2spice -o mim_lone.spice
+puts "mim_lone: extracted a [format %.2f $side] um MIM half"
+quit -noprompt
