@@ -19,9 +19,11 @@ xpkg vsrc vdd vss vddc vssc estore txpa_package
 * periods before div_rst_n. The divider retimes drv_en onto each bank's phase,
 * so the banks start 3 to 7 ns after drv_en.
 vawake awake_s 0 {vdd}
-vdiv div_s 0 pulse(0 {vdd} 6.5n 100p 100p 1 2)
-vret ret_s 0 pulse(0 {vdd} 7.5n 100p 100p 1 2)
-vdrv drv_s 0 pulse(0 {vdd} 8n 100p 100p 1 2)
+* Release one carrier period (1.092896 ns) before 6.5, 7.5 and 8 ns, so that
+* every edge keeps its carrier phase and the banks start exactly one period sooner
+vdiv div_s 0 pulse(0 {vdd} 5.407104n 100p 100p 1 2)
+vret ret_s 0 pulse(0 {vdd} 6.407104n 100p 100p 1 2)
+vdrv drv_s 0 pulse(0 {vdd} 6.907104n 100p 100p 1 2)
 
 rawake awake_s awake 300
 rdiv div_s div_rst_n 300
@@ -43,12 +45,12 @@ xcore vdd vss vddc vssc rf_inp rf_inn awake div_rst_n ret_rst_n fc_en drv_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 txo0 txo1 txo2 rtn0 rtn1 rtn2 txpa_core
 xcomb txo0 txo1 txo2 rtn0 rtn1 rtn2 out 0 txpa_combiner
 
-* Run to 33.2 ns: tools/tones.py reads the last two Fc/3 periods (--periods 2 in
-* signoff/txpa.toml), which begin about 12 ns after the last bank starts. The step
+* Run to 32.107104 ns: tools/tones.py reads the last two Fc/3 periods (--periods 2
+* in signoff/txpa.toml), which begin 7.5 to 9 ns after the last bank starts. The step
 * is capped below the mux's shortest dead time, 18 ps at ff_hot, with a loose
 * truncation-error tolerance so that the cap sets it.
 .options trtol=15
-.tran 10p 33.2n 0 15p
+.tran 10p 32.107104n 0 15p
 
 * The nodes that bench/core_measure.spice writes for tools/tones.py
 .save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(vddc) v(vssc) v(xcore.clk) v(xcore.clkb)

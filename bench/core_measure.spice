@@ -4,13 +4,13 @@
 set num_threads=1
 run
 * Check the clocks before div_rst_n
-* The divider is released at 6.5 ns only if clk and clkb already have 45 to 55% duty
+* The divider is released at 5.41 ns only if clk and clkb already have 45 to 55% duty
 * over the two carrier periods before it.
 let vmid = (v(vddc) + v(vssc))/2
 let clk_high = v(xcore.clk) gt vmid
 let clkb_high = v(xcore.clkb) gt vmid
-meas tran clk_duty avg clk_high from=4.3n to=6.485792n
-meas tran clkb_duty avg clkb_high from=4.3n to=6.485792n
+meas tran clk_duty avg clk_high from=3.207104n to=5.392896n
+meas tran clkb_duty avg clkb_high from=3.207104n to=5.392896n
 let clk_duty_pct = 100*clk_duty
 let clkb_duty_pct = 100*clkb_duty
 print clk_duty_pct clkb_duty_pct

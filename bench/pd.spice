@@ -11,7 +11,8 @@ vref ref_s 0 pulse(0 {vdd} 2n 1n 1n {tref/2-1n} {tref})
 .save i(vsup) v(vsrc) v(xtop.awake) v(xtop.drv_en)
 * Nothing switches in power-down but the carrier at the input pins, so the
 * truncation error alone sets the step, capped at 200 ps
-.options trtol=15
+* Raise trtol to 50: at 15 the carrier's corners rejected one step in five
+.options trtol=50
 .tran 10p 60n 0 200p
 
 .control

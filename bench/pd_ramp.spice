@@ -13,7 +13,8 @@ vref ref_s 0 0
 .save i(vsup) v(xtop.awake) v(xtop.drv_en)
 * Nothing switches in power-down but the carrier at the input pins, so the
 * truncation error alone sets the step, capped at 200 ps
-.options trtol=15
+* Raise trtol to 50: at 15 the carrier's corners rejected one step in five
+.options trtol=50
 .tran 10p 60n 0 200p uic
 
 .control

@@ -446,3 +446,73 @@ stimulus with the old setting.
 
 The mux dead-time bench now steps at 3 ps instead of 1 ps, which reads the dead times
 within 0.1 ps at tt, ss_hot and ff_hot in half the time.
+
+Device bypass moved the supply power, and the divider could start one period sooner
+-----------------------------------------------------------------------------------
+The transistor runs were tried with less work per run at commit 9fe9e75. Each cut was
+run with ``ngspice -b`` on the decks that ``signoff sim`` wrote, against the same deck
+unchanged and, for the core runs, against the settled run (the same deck run to 60 ns
+and read over its last two Fc/3 periods). ``doc/cpu_cuts.csv`` holds every figure of
+those runs with its CPU seconds and ngspice's transient iteration count. The machine
+was shared, and repeats of one deck took up to 30% more or less CPU, so each saving
+below is given as the change in iterations, which repeats exactly.
+
+* The core runs release the divider, the retimers and ``drv_en`` exactly one carrier
+  period sooner (5.41, 6.41 and 6.91 ns) and end at 32.11 ns. Every edge keeps its
+  carrier phase, so the banks start one period sooner and the window keeps its
+  distance from them. This takes 2.8 to 4.0% fewer iterations at the four corners of
+  peak and fc3. Against the CI run, the output moved by at most 0.005 dB, the
+  efficiency by 0.016 points, the worst spur by 0.13 dB (mixed at ss_cold, sample 1),
+  the bank residue of the worst samples by 0.02 dB, the steady excursion by 2.5 mV and
+  the mixed turn-on excursion by 2 mV. The spurs of the runs without mismatch, all
+  below -57 dBc and held by no row, moved by up to 11 dB, and they differ by up to
+  4.8 dB between the CI run and the settled one. Against the settled runs every row's
+  figure stays as far off as in the CI run. The efficiency of peak at tt is 0.288
+  points off (the CI run 0.289), and the spur of mixed at ss_cold sample 1 is 2.7 dB
+  off (the CI run 2.5 dB), the one figure that neither run holds within its 1 dB.
+* The clock check before the earlier release reads clkb at up to 54.1% at ss_cold
+  (sample 5, 53.8% over the old window) in all five samples of the fc3 and mixed codes,
+  below the bench's 55% guard. At the other corners it reads at most 52.8% even three
+  periods sooner.
+* Releasing two or three periods sooner read clkb at up to 54.6 and 54.95% at ss_cold,
+  and three periods moved the bank residue of mixed at ss_cold sample 1 to 1.02 dB from
+  the settled run, so neither is used. A release 3.0 ns sooner, which moves the edges
+  against the carrier, moved the same bank residue by 0.26 dB and the peak efficiency
+  at tt by 0.13 points.
+* The wake-up run now takes trtol 50 instead of 15, for 11, 8, 8 and 3% fewer
+  iterations at tt, ss_cold, ss_hot and ff_hot. Run side by side at tt, the two took
+  435 and 374 CPU s. The output moved by at most 0.003 dB, h3_ratio by 0.0003, the
+  excursions by 7 mV (turn-on at ss_cold), pd_order by 0.014 ns and awake after pd by
+  1.5 mV, and the wake-up time not at all. The printed bank residue, which no row
+  holds, rose from about -62 to -50 dBc at tt and ff_hot and the phase error to 0.4
+  degrees, while the load spurs stayed under -58 dBc.
+* The power-down runs now take trtol 50 instead of 15. At 15 the carrier's corners
+  rejected about one step in five. This takes 34% fewer iterations in pd at ff_hot and
+  15 to 28% in pd_ramp, and moved the power-down current by 0.09% and awake at the end
+  of the ramp by at most 0.6 mV. A 400 ps cap on top of trtol 50 moved the current by
+  2.2%, and a 1 ns cap alone by 2.3%, so neither is used.
+* div3_phase now caps its step at 7 ps instead of 5 ps, for 21 to 23% fewer
+  iterations at ss_hot, tt and ff_hot. Against a 2 ps run every phase step moved by at
+  most 0.025 ps (0.02 ps at 5 ps), the worst phase_step from 0.856 to 0.881 ps at
+  ss_hot, and the enable margins by at most 0.9 ps.
+* ``.option bypass=1`` took 4% fewer iterations in the peak run at tt and 6% in the
+  wake-up run, but raised the supply power. The peak efficiency at tt fell from 42.62
+  to 37.44%, the fc3 efficiency at ss_hot sample 1 from 16.40 to 11.47% and the printed
+  wake-up efficiency from 29.13 to 26.32%. The supply power rose by 12% even over the
+  first 6.5 ns, where no driver switches. Set with ``option`` before ``run`` it gave the
+  same figures. It is not used.
+* trtol 50 in the core runs took 5% fewer iterations at tt but moved the turn-on
+  excursion of peak at tt by 19 mV, and a 16 ps cap moved the spur of mixed at ss_cold
+  sample 1 by 1.2 dB and its bank residue by 1.3 dB, so neither is used. A 25 ps cap in
+  the wake-up run took 10% fewer iterations at tt with the same printed residue as
+  trtol 50. It was run at tt only and is not used.
+* itl4 of 20 or 40, gmin 1e-10 and rshunt 1e12 left the iterations of the peak run at
+  tt as they were, because no step is rejected for want of convergence, only for its
+  truncation error. trtol 50 changed nothing in inbuf_start, whose every step the
+  15 ps cap sets.
+
+These cuts take an estimated 7 CPU minutes off a CI run (3 in the core runs and the
+model's peak runs, 2.5 in the wake-up runs, 1.5 in the power-down runs and
+div3_phase), to about 137 minutes. The core and wake-up runs spend their time in about
+four Newton iterations over every device at every 15 or 20 ps step, and no option
+tried lowers that count without moving a figure.

@@ -53,8 +53,9 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp
 set num_threads=1
 save v(vdd) v(drv_en) v(fc) v(ph0) v(ph1) v(ph2) v(en0) v(en1) v(en2)
 
-* A 5 ps step cap moves every step by under 0.02 ps against a 2 ps cap, at half the CPU time.
-tran 5p 12.4n
+* Cap the step at 7 ps: every phase step then lies within 0.025 ps of a 2 ps run
+* (0.02 ps at 5 ps), for about two fifths of its CPU time.
+tran 7p 12.4n
 
 let vs = v(vdd)[0]
 let vh = vs/2

@@ -172,10 +172,10 @@ CI's time was cut by changing the runs, never the corners, samples or rows:
   tenth of its size at each of them, four times a carrier period.
 - The core runs cap the step at 15 ps, below the mux's shortest dead time (18 ps at
   ff_hot), with a truncation-error tolerance (trtol) of 15 instead of 7, so that the
-  cap sets the step. They release the divider at 6.5 ns, once the buffer's clocks have
-  settled (clkb's duty at ss_cold is 54 to 55% at 2 ns and 52.4% over the check at
-  4.3 to 6.5 ns, against the bench's 55% guard), and read two Fc/3 periods ending at
-  33.2 ns, which begin about 12 ns after the last bank starts.
+  cap sets the step. They release the divider at 5.41 ns, once the buffer's clocks have
+  settled (clkb's duty at ss_cold is 54 to 55% at 2 ns and at most 54.1% over the check
+  at 3.2 to 5.4 ns, against the bench's 55% guard), and read two Fc/3 periods ending at
+  32.11 ns, which begin 7.5 to 9 ns after the last bank starts.
 - Supply power is still taken at the source, less the change over the window of the
   energy stored in the board's decoupling and the package leads. The board's 10 nF
   rings with its own inductance at about 92 MHz for tens of nanoseconds after each
@@ -193,6 +193,8 @@ CI's time was cut by changing the runs, never the corners, samples or rows:
   moved the bank residue of mixed at ss_cold sample 1 from -46.3 to -49.9 dBc, and a
   20 ps cap in inbuf_start moved its settling time by two carrier periods, so neither
   is used.
+- The wake-up and power-down runs take trtol 50 instead of 15, which rejects fewer
+  steps. `doc/cpu_cuts.csv` and the design notes hold every cut that was measured.
 
 Each change was compared at tt and at the worst corner and sample of the last CI run,
 against bounds of 0.2 dB for power and for spurs above -45 dBc, 1 dB below -45 dBc,
