@@ -22,9 +22,7 @@ vref ref_s 0 pulse(0 {vdd} 1n 1n 1n {tref/2-1n} {tref} 5)
 * bench holds moved within its bound (output 0.008 dB, excursion 11 mV, wake-up
 * and pd_order unchanged), and the run took 13% less CPU; spurs under -55 dBc,
 * which no row here holds and which neither run resolves, moved by up to 7 dB.
-* Raise trtol to 50 for 3 to 11% fewer iterations; the figures of this bench's
-* rows moved within their bounds (design notes)
-.options trtol=50
+.options trtol=15
 .tran 10p 124n 0 20p
 
 .control

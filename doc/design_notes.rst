@@ -479,13 +479,13 @@ below is given as the change in iterations, which repeats exactly.
   the settled run, so neither is used. A release 3.0 ns sooner, which moves the edges
   against the carrier, moved the same bank residue by 0.26 dB and the peak efficiency
   at tt by 0.13 points.
-* The wake-up run now takes trtol 50 instead of 15, for 11, 8, 8 and 3% fewer
-  iterations at tt, ss_cold, ss_hot and ff_hot. Run side by side at tt, the two took
-  435 and 374 CPU s. The output moved by at most 0.003 dB, h3_ratio by 0.0003, the
-  excursions by 7 mV (turn-on at ss_cold), pd_order by 0.014 ns and awake after pd by
-  1.5 mV, and the wake-up time not at all. The printed bank residue, which no row
-  holds, rose from about -62 to -50 dBc at tt and ff_hot and the phase error to 0.4
-  degrees, while the load spurs stayed under -58 dBc.
+* trtol 50 in the wake-up run took 11, 8, 8 and 3% fewer iterations at tt, ss_cold,
+  ss_hot and ff_hot (435 against 374 CPU s side by side at tt). The output moved by at
+  most 0.003 dB, h3_ratio by 0.0003, the excursions by 7 mV, pd_order by 0.014 ns and
+  the wake-up time not at all, but the printed bank residue rose from about -62 to
+  -50 dBc at tt and ff_hot and the phase error to 0.4 degrees. That residue is resolved
+  and moved far outside the 1 dB that a spur below -45 dBc may move, so the cut is not
+  used.
 * The power-down runs now take trtol 50 instead of 15. At 15 the carrier's corners
   rejected about one step in five. This takes 34% fewer iterations in pd at ff_hot and
   15 to 28% in pd_ramp, and moved the power-down current by 0.09% and awake at the end
@@ -511,8 +511,7 @@ below is given as the change in iterations, which repeats exactly.
   truncation error. trtol 50 changed nothing in inbuf_start, whose every step the
   15 ps cap sets.
 
-These cuts take an estimated 7 CPU minutes off a CI run (3 in the core runs and the
-model's peak runs, 2.5 in the wake-up runs, 1.5 in the power-down runs and
-div3_phase), to about 137 minutes. The core and wake-up runs spend their time in about
+These cuts take an estimated 4.5 CPU minutes off a CI run (3 in the core runs and the
+model's peak runs, 1.5 in the power-down runs and div3_phase). The core and wake-up runs spend their time in about
 four Newton iterations over every device at every 15 or 20 ps step, and no option
 tried lowers that count without moving a figure.
