@@ -10,9 +10,9 @@ PYTHON ?= python3
 LEAVES := txpa_inbuf txpa_div3 txpa_shsmux txpa_driver txpa_capbank
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist synthesis smoke pytest demo signoff test clean cputime results crossed plots
+.PHONY: all netlist synthesis osdi smoke pytest demo signoff test clean cputime results crossed plots
 
-all: netlist synthesis layout model-build
+all: netlist synthesis layout model-build osdi
 
 include layout/layout.mk
 include tb/tb.mk
@@ -32,6 +32,13 @@ build/netlist/%.spice: design/%.sch design/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
 .NOTPARALLEL: netlist
+
+# Step bound of the transistor benches, compiled for ngspice
+osdi: build/osdi/txpa_step_bound.osdi
+
+build/osdi/%.osdi: bench/%.va
+	@mkdir -p build/osdi
+	openvaf -o $@ $<
 
 # Sequencer synthesis to kit transistors
 synthesis: build/seq/txpa_seq.spice
