@@ -11,7 +11,13 @@ DECKS = "bench/model"
 PEAK_DECK = "bench/peak.spice"
 CORE = "design/txpa_core.spice"
 PACKAGE = "bench/package.spice"
+COMBINER = "bench/combiner.spice"
 DECAP = {"rdamp": {"vdd": "decap_vdd", "dec_g": "decap_gate"}, "xdec": {"vss": "0", "dec_g": "decap_gate"}}
+RETURN = {"rrtn0": {"rtn0": "return_pin", "vss": "0"}}
+COMBINER_PARAMS = {"lp": "l_primary_h", "ls": "l_secondary_h", "kc": "k_coupling", "qcoil": "q_coil",
+                   "ctune": "c_tune_f"}
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 MODEL_SOURCES = ["model/txpa_model.sv", "model/txpa_model_run.sv"]
 KIT_MODELS = re.compile(r"sky130_fd_pr|libs\.tech|/models/", re.I)
 EDGE_LEVELS = (0.02, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.98)
@@ -166,6 +172,42 @@ def package(name):
     return float(match.group(1)) * {"n": 1e-9, "p": 1e-12, None: 1.0}[match.group(2)]
 
 
+def spice_value(text, what):
+    """A SPICE number with its scale suffix, in SI units."""
+    match = SPICE_NUMBER.match(text.strip())
+    if not match:
+        raise Failure(f"{what} is not a SPICE number: {text}")
+    return number(match.group(1), what) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def combiner():
+    """The combiner's coils, coupling, tuning capacitor and load, in the model's names and SI units."""
+    lines = list(deck_lines(COMBINER, False))
+    values = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words[1:])):
+                if not value.startswith("{"):
+                    values[name.lower()] = spice_value(value, f"{COMBINER}: {name}")
+    missing = [name for name in (*COMBINER_PARAMS, "fcar") if name not in values]
+    if missing:
+        raise Failure(f"{COMBINER} sets no {', '.join(missing)}")
+
+    # The coils' resistance is omega L / Q at fcar, and the model takes it at the carrier
+    if abs(values["fcar"] - CARRIER_HZ) > 1.0:
+        raise Failure(f"{COMBINER} takes its coil Q at {values['fcar']:g} Hz, not the carrier's {CARRIER_HZ:g} Hz")
+    params = {model: values[name] for name, model in COMBINER_PARAMS.items()}
+    load = [line.split() for line in lines if line.split()[0].lower() == "rload"]
+    if len(load) != 1 or len(load[0]) != 4:
+        raise Failure(f"{COMBINER} has no single load resistor rload")
+    params["r_load_ohm"] = spice_value(load[0][3], f"{COMBINER}: rload")
+    for name, value in params.items():
+        if not value > 0.0:
+            raise Failure(f"{COMBINER}: {name} comes out at {value:g}")
+    return params
+
+
 def wire_load(name):
     """An estimated wire load of txpa_core, in farads."""
     with open(CORE) as handle:
@@ -264,7 +306,7 @@ def parameters(context, vdd):
     tables += [f"i_{side}_half_{10 * step}" for side in ("up", "down") for step in range(11)]
     array = block("array_ac", ["r_up_ohm", "r_down_ohm", "c_unit_f", "c_top_f", "c_plate_f", "c_driver_f", "c_rail_f",
                                "r_decap_ohm", "c_decap_f", "miller_up", "miller_down", "c_gate_up_f", "c_gate_down_f",
-                               *tables], context, extra=core_devices(DECAP))
+                               *tables, "r_return_ohm"], context, extra=core_devices({**DECAP, **RETURN}))
     clock = block("clock", ["fc_rise_s", "fc_fall_s", "ph_rise0_s", "ph_rise1_s", "ph_rise2_s", "ph_fall0_s",
                             "ph_fall1_s", "ph_fall2_s", "p_divider_w", "c_clock_f", "fc_rise_edge_s", "fc_fall_edge_s"],
                   context)
@@ -280,6 +322,8 @@ def parameters(context, vdd):
     params["c_top_f"] = array["c_top_f"] + wire_load("cw_txo0")
     params.update({key: array[key] for key in ("c_rail_f", "r_decap_ohm", "c_decap_f", "miller_up", "miller_down")})
     params.update({"r_source_ohm": package("rreg"), "l_lead_h": package("lvdd"), "r_lead_ohm": package("rvdd")})
+    params.update(combiner())
+    params["r_return_ohm"] = array["r_return_ohm"]
     params.update({key: cell[key] for key in ("mux_rise_s", "mux_fall_s", "dead_rise_s", "dead_fall_s")})
     held = os.path.join(context[3], "blocks", "held_gates.dat")
     params.update(edge_shapes(held, cell["fc_rise_at_s"], cell["fc_fall_at_s"]))

@@ -47,6 +47,9 @@ module txpa_model #(
   parameter real C_TUNE_F      = 1.64e-12,
   parameter real R_LOAD_OHM    = 50.0,
 
+  // Return strap of each primary to the macro's vss, as txpa_core
+  parameter real R_RETURN_OHM  = 0.057,
+
   // Supply, as bench/package.spice and the core's decoupling
   parameter real R_SOURCE_OHM  = 0.05,
   parameter real L_LEAD_H      = 0.5e-9,
@@ -80,6 +83,7 @@ module txpa_model #(
   localparam int PLATES = BANKS * CELLS;
   localparam int QUEUE = 16;
   localparam int TONES = 4;
+  localparam int HARMONICS = 5;
   localparam int LEVELS = 11;
   localparam real PI = 3.14159265358979;
 
@@ -150,6 +154,7 @@ module txpa_model #(
   real q_coil = Q_COIL;
   real c_tune_f = C_TUNE_F;
   real r_load_ohm = R_LOAD_OHM;
+  real r_return_ohm = R_RETURN_OHM;
   real r_source_ohm = R_SOURCE_OHM;
   real l_lead_h = L_LEAD_H;
   real r_lead_ohm = R_LEAD_OHM;
@@ -198,6 +203,7 @@ module txpa_model #(
     else if (name == "q_coil") q_coil = value;
     else if (name == "c_tune_f") c_tune_f = value;
     else if (name == "r_load_ohm") r_load_ohm = value;
+    else if (name == "r_return_ohm") r_return_ohm = value;
     else if (name == "r_source_ohm") r_source_ohm = value;
     else if (name == "l_lead_h") l_lead_h = value;
     else if (name == "r_lead_ohm") r_lead_ohm = value;
@@ -292,10 +298,17 @@ module txpa_model #(
   real energy_switch, energy_blocks;
   int  fc3_cells;
 
+  // Primary currents at m Fc/3 for m = 1 to 5, their square and the top
+  // plates' extremes, summed while a harness records
+  real primary_re[BANKS][HARMONICS], primary_im[BANKS][HARMONICS], primary_square[BANKS];
+  real top_high[BANKS], top_low[BANKS];
+
   // Figures of the last whole window, read by the run harness
   real win_load_re[TONES], win_load_im[TONES];
   real win_bank_re[BANKS][3], win_bank_im[BANKS][3];
   real win_source_re[BANKS][3], win_source_im[BANKS][3];
+  real win_primary_re[BANKS][HARMONICS], win_primary_im[BANKS][HARMONICS], win_primary_square[BANKS];
+  real win_top_high[BANKS], win_top_low[BANKS];
   real win_energy, win_time;
   int  win_count, win_fc3_cells;
   bit  win_banks_on;
@@ -329,7 +342,7 @@ module txpa_model #(
   // group is solved, weighted by the group's size.
   int  twin[PLATES], weight[PLATES];
   real source_level[PLATES];
-  bit  fc_carry[PLATES];
+  bit  fc_carry[PLATES], gated_carry[PLATES];
 
   initial begin
     pout_dbm = -200.0;
@@ -703,13 +716,14 @@ module txpa_model #(
         end
 
         // Top plate: top = (t0_sum + t_vdd vdd + t_vss vss - primary) / e
-        // Primary: top = d(Lp ip + M is)/dt + Rp ip
+        // Primary, closed on the macro's vss through its return strap:
+        // top - vss = d(Lp ip + M is)/dt + (Rp + Rreturn) ip
         hist_primary = l_primary_h * (c1 * primary_1[k] - c2 * primary_2[k]) + lm * (c1 * secondary_1 - c2 * secondary_2);
-        f = 1.0 / e + c0 * l_primary_h / h + rp;
+        f = 1.0 / e + c0 * l_primary_h / h + rp + r_return_ohm;
         primary_form[k][0] = (t0_sum / e + hist_primary / h) / f;
         primary_form[k][1] = -(c0 * lm / h) / f;
         primary_form[k][2] = (t_vdd / e) / f;
-        primary_form[k][3] = (t_vss / e) / f;
+        primary_form[k][3] = (t_vss / e - 1.0) / f;
         top_form[k][0] = t0_sum / e - primary_form[k][0] / e;
         top_form[k][1] = -primary_form[k][1] / e;
         top_form[k][2] = t_vdd / e - primary_form[k][2] / e;
@@ -731,7 +745,7 @@ module txpa_model #(
         rows[0][2] += f * primary_form[k][2];
         rows[0][3] += f * primary_form[k][3];
 
-        // Rails: pull-up currents out of vdd, pull-down, plate and top currents into vss
+        // Rails: pull-up currents out of vdd, pull-down, plate, top and primary currents into vss
         for (p = 0; p < CELLS; p++) begin
           i = k * CELLS + p;
           if (weight[i] == 0) continue;
@@ -752,6 +766,10 @@ module txpa_model #(
         rows[2][1] += g_top * top_form[k][1];
         rows[2][2] += g_top * top_form[k][2];
         rows[2][3] += g_top * (top_form[k][3] - 1.0);
+        rows[2][0] += primary_form[k][0];
+        rows[2][1] += primary_form[k][1];
+        rows[2][2] += primary_form[k][2];
+        rows[2][3] += primary_form[k][3];
       end
 
       // Secondary loop: sum of d(Ls is + M ip_k)/dt, coil and load loss and the tuning capacitor
@@ -937,6 +955,31 @@ module txpa_model #(
           source_im[k][n] += seg_re * ei;
         end
     end
+
+    // Primary currents and top plates
+    if (record) begin
+      for (k = 0; k < BANKS; k++) begin
+        y0 = primary[k];
+        y1 = primary_new[k];
+        primary_square[k] += h * (y0 * y0 + y0 * y1 + y1 * y1) / 3.0;
+        if (top_new[k] > top_high[k]) top_high[k] = top_new[k];
+        if (top_new[k] < top_low[k]) top_low[k] = top_new[k];
+      end
+      for (n = 0; n < HARMONICS; n++) begin
+        omega = 2.0 * PI * (n + 1) * f_carrier_hz / 3.0;
+        theta = 0.5 * omega * h;
+        s = sinc(theta);
+        ck = -0.25 * cubic(theta) * omega * h * h;
+        er = $cos(omega * middle);
+        ei = -$sin(omega * middle);
+        for (k = 0; k < BANKS; k++) begin
+          seg_re = 0.5 * (primary[k] + primary_new[k]) * h * s;
+          seg_im = (primary_new[k] - primary[k]) * ck;
+          primary_re[k][n] += seg_re * er - seg_im * ei;
+          primary_im[k][n] += seg_re * ei + seg_im * er;
+        end
+      end
+    end
   endtask
 
   // Open-circuit source level: the switched level holds through the dead time
@@ -969,6 +1012,25 @@ module txpa_model #(
         source_re[k][m] = 0.0;
         source_im[k][m] = 0.0;
       end
+    for (k = 0; k < BANKS; k++) begin
+      for (m = 0; m < HARMONICS; m++) begin
+        win_primary_re[k][m] = scale * primary_re[k][m];
+        win_primary_im[k][m] = scale * primary_im[k][m];
+        primary_re[k][m] = 0.0;
+        primary_im[k][m] = 0.0;
+      end
+      win_primary_square[k] = primary_square[k] / length;
+      win_top_high[k] = top_high[k];
+      win_top_low[k] = top_low[k];
+      // A network at rest takes no step, so its top plate holds where it stands
+      if (top_high[k] < top_low[k]) begin
+        win_top_high[k] = top[k];
+        win_top_low[k] = top[k];
+      end
+      primary_square[k] = 0.0;
+      top_high[k] = -1e30;
+      top_low[k] = 1e30;
+    end
     win_energy = energy_switch + energy_blocks;
     win_time = length;
     win_fc3_cells = fc3_cells;
@@ -998,12 +1060,22 @@ module txpa_model #(
     end
   endtask
 
+  // Wave that a select pair passes: 01 Fc, 10 Fc/3, 11 the gated carrier (2Fc/3), 00 none
+  function automatic bit selected(input bit [1:0] pick, input bit fc_level, input bit ph_level, input bit gated_level);
+    case (pick)
+      2'b01: selected = fc_level;
+      2'b10: selected = ph_level;
+      2'b11: selected = gated_level;
+      default: selected = 1'b0;
+    endcase
+  endfunction
+
   // Logic of one carrier cycle
   // Sampled at the cycle's clk edge: the synchronisers, the ring and the
   // retimers step here, and the cycle's mux edges are queued with their delays.
   task automatic cycle_logic(input longint n, input real start);
     real half;
-    bit  fc_on, ph_first[BANKS], ph_second[BANKS], ph_last[BANKS];
+    bit  fc_on, ph_first[BANKS], ph_second[BANKS], ph_last[BANKS], skip[BANKS];
     bit  [2:0] next_ring, next_retimed;
     int  k, p, i;
 
@@ -1058,6 +1130,10 @@ module txpa_model #(
     end
     fc_on = clocks_on && fc_en;
 
+    // Gated carrier: bank k skips the pulse that rises while ring stage k is
+    // high, one carrier period after bank k-1's
+    for (k = 0; k < BANKS; k++) skip[k] = ring[k];
+
     // Phase levels in the two halves of the cycle
     for (k = 0; k < BANKS; k++) begin
       ph_last[k] = ring_prev[k] | retimed_prev[k];
@@ -1083,10 +1159,12 @@ module txpa_model #(
       bank_active[k] = 0;
       for (p = 0; p < CELLS; p++) begin
         bit sel_fc, sel_fc3, x_new;
+        bit [1:0] pick;
 
         i = k * CELLS + p;
         sel_fc = sel[2 * p];
         sel_fc3 = sel[2 * p + 1];
+        pick = {sel_fc3, sel_fc};
 
         if (!awake) begin
           // Both sides of every final stage off: the plates float
@@ -1109,7 +1187,7 @@ module txpa_model #(
           real list_t[6];
           int  list_kind[6];
           int  nlist, m, j;
-          bit  fc_level, ph_level, en_level;
+          bit  fc_level, ph_level, en_level, gated_level;
 
           // Levels at the cycle start, before any of this cycle's edges land
           fc_level = 0;
@@ -1143,29 +1221,31 @@ module txpa_model #(
               kk = list_kind[j]; list_kind[j] = list_kind[j - 1]; list_kind[j - 1] = kk;
             end
 
-          // The fc level carried over from the last cycle's fall, which may land late
+          // The fc levels carried over from the last cycle's fall, which may land late
           fc_level = fc_carry[i];
-          x_new = en_level & ((sel_fc & fc_level) | (sel_fc3 & ph_level));
+          gated_level = gated_carry[i];
+          x_new = en_level & selected(pick, fc_level, ph_level, gated_level);
           if (x_new != x_level[i]) begin
             mux_edge(i, start, x_new);
             x_level[i] = x_new;
           end
           for (m = 0; m < nlist; m++) begin
             case (list_kind[m])
-              1: fc_level = 1;
-              2: fc_level = 0;
+              1: begin fc_level = 1; gated_level = !skip[k]; end
+              2: begin fc_level = 0; gated_level = 0; end
               3: ph_level = 1;
               4: ph_level = 0;
               5: en_level = 1;
               6: en_level = 0;
             endcase
-            x_new = en_level & ((sel_fc & fc_level) | (sel_fc3 & ph_level));
+            x_new = en_level & selected(pick, fc_level, ph_level, gated_level);
             if (x_new != x_level[i]) begin
               mux_edge(i, list_t[m], x_new);
               x_level[i] = x_new;
             end
           end
           fc_carry[i] = fc_level;
+          gated_carry[i] = gated_level;
           if (en_level && (sel_fc || sel_fc3)) bank_active[k] = 1;
         end
       end
@@ -1190,7 +1270,8 @@ module txpa_model #(
         if (twin[j] == j && twin[i] == i) begin
           same = sel[2 * (i % CELLS)] == sel[2 * (j % CELLS)] && sel[2 * (i % CELLS) + 1] == sel[2 * (j % CELLS) + 1]
                  && plate_1[i] == plate_1[j] && plate_2[i] == plate_2[j] && state[i] == state[j]
-                 && x_level[i] == x_level[j] && fc_carry[i] == fc_carry[j] && pending[i] == pending[j];
+                 && x_level[i] == x_level[j] && fc_carry[i] == fc_carry[j] && gated_carry[i] == gated_carry[j]
+                 && pending[i] == pending[j];
           for (side = 0; side < 2 && same; side++)
             same = gate[i][side] == gate[j][side] && gate_target[i][side] == gate_target[j][side]
                    && gate_span[i][side] == gate_span[j][side];
@@ -1248,6 +1329,8 @@ module txpa_model #(
   real rep_load_re[TONES], rep_load_im[TONES];
   real rep_bank_re[BANKS][3], rep_bank_im[BANKS][3];
   real rep_source_re[BANKS][3], rep_source_im[BANKS][3];
+  real rep_primary_re[BANKS][HARMONICS], rep_primary_im[BANKS][HARMONICS], rep_primary_square[BANKS];
+  real rep_top_high[BANKS], rep_top_low[BANKS];
   real rep_energy, rep_pout_dbm, rep_phase_err_deg;
   int  rep_fc3_cells;
   bit  rep_banks_on;
@@ -1278,6 +1361,7 @@ module txpa_model #(
         `CARRY_REAL(gate[i][j]) `CARRY_REAL(gate_target[i][j]) `CARRY_REAL(gate_span[i][j])
       end
       `CARRY_INT(state[i]) `CARRY_INT(pending[i]) `CARRY_INT(x_level[i]) `CARRY_INT(fc_carry[i])
+      `CARRY_INT(gated_carry[i])
       for (j = 0; j < QUEUE; j++) begin
         // Unused slots are written as the start, to compare equal
         if (save && j >= pending[i]) event_time[i][j] = start;
@@ -1292,6 +1376,10 @@ module txpa_model #(
       for (j = 0; j < 3; j++) begin
         `CARRY_REAL(bank_re[k][j]) `CARRY_REAL(bank_im[k][j]) `CARRY_REAL(source_re[k][j]) `CARRY_REAL(source_im[k][j])
       end
+      for (j = 0; j < HARMONICS; j++) begin
+        `CARRY_REAL(primary_re[k][j]) `CARRY_REAL(primary_im[k][j])
+      end
+      `CARRY_REAL(primary_square[k]) `CARRY_REAL(top_high[k]) `CARRY_REAL(top_low[k])
     end
     for (j = 0; j < TONES; j++) begin
       `CARRY_REAL(load_re[j]) `CARRY_REAL(load_im[j])
@@ -1348,6 +1436,15 @@ module txpa_model #(
         rep_source_re[k][m] = win_source_re[k][m];
         rep_source_im[k][m] = win_source_im[k][m];
       end
+    for (int k = 0; k < BANKS; k++) begin
+      for (int m = 0; m < HARMONICS; m++) begin
+        rep_primary_re[k][m] = win_primary_re[k][m];
+        rep_primary_im[k][m] = win_primary_im[k][m];
+      end
+      rep_primary_square[k] = win_primary_square[k];
+      rep_top_high[k] = win_top_high[k];
+      rep_top_low[k] = win_top_low[k];
+    end
     rep_energy = win_energy;
     rep_fc3_cells = win_fc3_cells;
     rep_banks_on = win_banks_on;
@@ -1368,6 +1465,15 @@ module txpa_model #(
         win_source_re[k][m] = rep_source_re[k][m];
         win_source_im[k][m] = rep_source_im[k][m];
       end
+    for (int k = 0; k < BANKS; k++) begin
+      for (int m = 0; m < HARMONICS; m++) begin
+        win_primary_re[k][m] = rep_primary_re[k][m];
+        win_primary_im[k][m] = rep_primary_im[k][m];
+      end
+      win_primary_square[k] = rep_primary_square[k];
+      win_top_high[k] = rep_top_high[k];
+      win_top_low[k] = rep_top_low[k];
+    end
     win_energy = rep_energy;
     win_time = length;
     win_fc3_cells = rep_fc3_cells;
@@ -1398,13 +1504,17 @@ module txpa_model #(
       for (int side = 0; side < 2; side++) begin
         gate[i][side] = 0.0; gate_target[i][side] = 0.0; gate_span[i][side] = 0.0;
       end
-      x_level[i] = 0; fc_carry[i] = 0; source_level[i] = 0.0;
+      x_level[i] = 0; fc_carry[i] = 0; gated_carry[i] = 0; source_level[i] = 0.0;
       cross_at[i] = -1.0;
     end
     for (int k = 0; k < BANKS; k++) begin
       top[k] = 0.0; top_1[k] = 0.0; top_2[k] = 0.0;
       primary[k] = 0.0; primary_1[k] = 0.0; primary_2[k] = 0.0;
       enable_at[k] = 1e30; bank_active[k] = 0;
+      primary_square[k] = 0.0; top_high[k] = -1e30; top_low[k] = 1e30;
+      for (int m = 0; m < HARMONICS; m++) begin
+        primary_re[k][m] = 0.0; primary_im[k][m] = 0.0;
+      end
     end
     secondary = 0.0; secondary_1 = 0.0; secondary_2 = 0.0;
     tune = 0.0; tune_1 = 0.0; tune_2 = 0.0;

@@ -31,6 +31,16 @@ module txpa_model_run;
     return 10.0 * $log10(num / den);
   endfunction
 
+  function automatic string tone_name(input int m);
+    case (m)
+      0: tone_name = "fc3";
+      1: tone_name = "fc23";
+      2: tone_name = "fc";
+      3: tone_name = "fc43";
+      default: tone_name = "fc53";
+    endcase
+  endfunction
+
   function automatic real worst(input real a, input real b);
     return (a > b) ? a : b;
   endfunction
@@ -71,17 +81,19 @@ module txpa_model_run;
 
   initial begin
     string path;
-    int    fc_cells, fc3_cells, windows, seen;
+    int    fc_cells, fc3_cells, gated_cells, windows, seen;
     real   load_re[4], load_im[4], bank_re[3], bank_im[3], source_re[3], source_im[3];
+    real   primary_re[3][5], primary_im[3][5], primary_square[3], top_high[3], top_low[3];
     real   energy, length, carrier_w, pout, pdc, eff;
     real   fc3_dbc, fc23_dbc, bank_fc3_dbc, bank_fc23_dbc, src_fc3_dbc, src_fc23_dbc, harm3_dbc;
 
     // Read the arguments
     if (!$value$plusargs("code=%s", code)) $fatal(1, "txpa_model_run: +code=CCCC is required");
-    if (code.len() != 4) $fatal(1, "txpa_model_run: code %s must be four of F, T, 0", code);
+    if (code.len() != 4) $fatal(1, "txpa_model_run: code %s must be four of F, T, G, 0", code);
     sel = 8'b0;
     fc_cells = 0;
     fc3_cells = 0;
+    gated_cells = 0;
     for (int p = 0; p < 4; p++) begin
       if (code[p] == "F" || code[p] == "f") begin
         sel[2 * p] = 1'b1;
@@ -89,8 +101,11 @@ module txpa_model_run;
       end else if (code[p] == "T" || code[p] == "t") begin
         sel[2 * p + 1] = 1'b1;
         fc3_cells++;
+      end else if (code[p] == "G" || code[p] == "g") begin
+        sel[2 * p +: 2] = 2'b11;
+        gated_cells++;
       end else if (code[p] != "0") begin
-        $fatal(1, "txpa_model_run: code %s must be four of F, T, 0", code);
+        $fatal(1, "txpa_model_run: code %s must be four of F, T, G, 0", code);
       end
     end
     if ($value$plusargs("params=%s", path)) read_params(path);
@@ -111,13 +126,14 @@ module txpa_model_run;
     div_rst_n = 1'b1;
     ret_rst_n = 1'b1;
     drv_en = 1'b1;
-    fc_en = fc_cells > 0;
+    // The gated carrier is taken from fc, so fc runs for it too
+    fc_en = fc_cells + gated_cells > 0;
     $display("txpa_model_run: code %s, sel %b", code, sel);
 
     // Wait for every bank to start, then let the network settle
     seen = dut.win_count;
     windows = 0;
-    if (fc_cells + fc3_cells > 0) begin
+    if (fc_cells + fc3_cells + gated_cells > 0) begin
       while (!dut.win_banks_on) begin
         @(dut.win_count);
         if (++windows > LIMIT_WINDOWS) $fatal(1, "txpa_model_run: the banks never started");
@@ -139,6 +155,15 @@ module txpa_model_run;
       source_re[m] = 0.0;
       source_im[m] = 0.0;
     end
+    for (int k = 0; k < 3; k++) begin
+      for (int m = 0; m < 5; m++) begin
+        primary_re[k][m] = 0.0;
+        primary_im[k][m] = 0.0;
+      end
+      primary_square[k] = 0.0;
+      top_high[k] = -1e30;
+      top_low[k] = 1e30;
+    end
     energy = 0.0;
     length = 0.0;
     for (int w = 0; w < AVERAGE_WINDOWS; w++) begin
@@ -154,6 +179,15 @@ module txpa_model_run;
           source_re[m] += dut.win_source_re[k][m] / AVERAGE_WINDOWS;
           source_im[m] += dut.win_source_im[k][m] / AVERAGE_WINDOWS;
         end
+      for (int k = 0; k < 3; k++) begin
+        for (int m = 0; m < 5; m++) begin
+          primary_re[k][m] += dut.win_primary_re[k][m] / AVERAGE_WINDOWS;
+          primary_im[k][m] += dut.win_primary_im[k][m] / AVERAGE_WINDOWS;
+        end
+        primary_square[k] += dut.win_primary_square[k] / AVERAGE_WINDOWS;
+        if (dut.win_top_high[k] > top_high[k]) top_high[k] = dut.win_top_high[k];
+        if (dut.win_top_low[k] < top_low[k]) top_low[k] = dut.win_top_low[k];
+      end
       energy += dut.win_energy;
       length += dut.win_time;
     end
@@ -187,6 +221,21 @@ module txpa_model_run;
     $display("src_fc23_dbc = %.4f", src_fc23_dbc);
     $display("phase_err_deg = %.4f", phase_err_deg);
     $display("runts = %0d", runts);
+
+    // Primary currents, rms over the window and at each multiple of Fc/3,
+    // and the top plates' extremes against the board
+    for (int k = 0; k < 3; k++) begin
+      $display("primary%0d_rms_ma = %.4f", k, 1e3 * $sqrt(primary_square[k]));
+      for (int m = 0; m < 5; m++)
+        $display("primary%0d_%s_ma = %.4f", k, tone_name(m),
+                 1e3 * $sqrt(0.5 * (primary_re[k][m] * primary_re[k][m] + primary_im[k][m] * primary_im[k][m])));
+    end
+    for (int k = 0; k < 3; k++) begin
+      $display("txo%0d_max_v = %.4f", k, top_high[k]);
+      $display("txo%0d_min_v = %.4f", k, top_low[k]);
+    end
+    $display("txo_max_v = %.4f", worst(worst(top_high[0], top_high[1]), top_high[2]));
+    $display("txo_min_v = %.4f", -worst(worst(-top_low[0], -top_low[1]), -top_low[2]));
     $display("end_ns = %.3f", $realtime);
     $finish;
   end

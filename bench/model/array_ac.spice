@@ -46,6 +46,10 @@ vrtop rtop 0 0
 * between decap_vdd and ground
 vdecap decap_vdd 0 dc {vdd} ac 1
 
+* One primary's return strap, copied from txpa_core by model/characterise.py,
+* between return_pin and ground
+ireturn 0 return_pin {iprobe}
+
 * The driver's own output, both sides off, at the same three levels
 xd0 vdd 0 goff goff d0 txpa_driver
 xd1 vdd 0 goff goff d1 txpa_driver
@@ -138,6 +142,8 @@ let r_up_ohm = (vs - v(s0)) / 10m
 let r_down_ohm = v(s1) / 10m
 echo "r_up_ohm = $&r_up_ohm"
 echo "r_down_ohm = $&r_down_ohm"
+let r_return_ohm = v(return_pin) / 10m
+echo "r_return_ohm = $&r_return_ohm"
 
 * Conductance at a small drain voltage and current at half and at the whole
 * supply, each side's gate drive from 0 to 100% in tenths
