@@ -4,11 +4,12 @@ RECORDS_RUNS := build/records
 FAULT_TREE := $(RECORDS_RUNS)/fault_tree
 FAULT_PATCH := tests/faults/shsmux_overlap_short.patch
 MODEL_CORNERS := tt ss_hot ss_cold ff_hot
+SWEEP_CORNERS := tt ss_hot ss_cold
 model_params = $(RECORDS_RUNS)/model_$(1)/spec/model/$(1)/model.params
 MODEL_INPUTS := $(MODEL_SOURCES) model/characterise.py $(wildcard bench/model/*.spice) bench/peak.spice \
   $(NETLISTS) build/layout/txpa_array.spice
 
-.PHONY: records mode-change model-records model-backoff model-spur-map model-agreement model-fault
+.PHONY: records mode-change model-records model-backoff model-spur-map model-agreement model-fault combiner-sweep
 
 records: mode-change model-records
 
@@ -73,3 +74,12 @@ model-fault: $(NETLISTS) build/layout/txpa_array.spice build/seq/txpa_seq.spice
 	    $(FAULT_TREE)/$(RECORDS_RUNS)/model_faulted/spec/model/tt/command.log \
 	  --csv doc/fault_shsmux_model.csv \
 	  --run "signoff sim signoff/txpa.toml model --corner tt on a copy of the tree, before and after $(FAULT_PATCH)"
+
+# Sweep the combiner and the unit capacitance on the model
+# make -j3 characterises the three corners at once; the sweep then runs three
+# model runs at a time.
+combiner-sweep: $(SWEEP_CORNERS:%=$(RECORDS_RUNS)/model_%.log) build/model/txpa_model_run.vvp
+	rm -rf $(RECORDS_RUNS)/combiner_sweep
+	$(PYTHON) model/combiner_sweep.py $(foreach corner,$(SWEEP_CORNERS),--params $(corner)=$(call model_params,$(corner))) \
+	  --work $(RECORDS_RUNS)/combiner_sweep --jobs 3 --csv doc/combiner_sweep.csv --png doc/combiner_sweep.png \
+	  --run "signoff sim signoff/txpa.toml model, once at each of tt, ss_hot and ss_cold, at commit $$(git describe --always --dirty)"

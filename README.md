@@ -401,6 +401,7 @@ The records that are too long for CI have their own targets. The plots need matp
 |---|---|
 | `make mode-change` | the whole circuit at tt through a code change in RUN: `doc/mode_change.csv` and `.png` |
 | `make model-records` | the model's back-off curve over all 81 codes at tt and ss_hot, its spur map against bank mismatch, its agreement with the transistors at every corner, and the mux fault's shift of the model's figures (`doc/model_*.csv`, `doc/fault_shsmux_model.csv` and their plots) |
+| `make -j3 combiner-sweep` | the model's sweep of the unit capacitance, the primary and secondary inductance and the tuning capacitor at tt, ss_hot and ss_cold, and every code of the chosen and today's combiner (`doc/combiner_sweep.csv` and `.png`, see `model/README.md`) |
 | `make plots LABEL="..."` | the datasheet's spectra and wake-up waveform from peak, fc3 and wake runs at tt (`doc/spectrum.png`, `doc/wake.png`) |
 | `make seq-bench`, `make seq-reset`, `make seq-flow` | the sequencer's testbench, reset test and OpenROAD flow, as signoff runs them |
 
