@@ -179,3 +179,90 @@ Each attempt so far, at tt and ss_cold:
 | the held edges followed segment by segment with their tails, device tables interpolated in their logarithm with the current at half supply, and fc into the mux with the divider's own edges | 0.065 | 0.400 |
 | the same with the held cell on the extracted array | 0.068 | 0.174 |
 | the same with each primary closed on the macro's vss through its return strap, as the core now does | 0.086 | 0.051 |
+
+## Combiner and bank sweep
+
+`make -j3 combiner-sweep` characterises the model at tt, ss_hot and ss_cold (bench `model`, three
+at once) and runs `model/combiner_sweep.py` on the three parameter files. It writes
+`doc/combiner_sweep.csv`, whose first line names the runs and the commit, and
+`doc/combiner_sweep.png`. The whole target took 106 CPU minutes and 36 minutes on three cores at
+commit e25af3a, and it needs matplotlib for the plot.
+
+Each candidate sets the unit capacitance (four units a bank), the primary inductance Lp, the
+secondary inductance Ls and the tuning capacitor ctune. Every coil keeps its Q of 12 and the
+coupling stays at 0.8, because both are properties of the transformers. Lp is resonant at 915 MHz
+with four units at the MIM's nominal 2.0 fF/um2 (lp_ratio 1) or at its high 2.23 fF/um2, where
+the ss corners sit (lp_ratio 0.9). Ls sets the resistance that each primary sees at Fc with the
+secondary loop tuned (load_ohm, 25.4 ohm today), and ctune tunes 3 Ls at 915 MHz. A few
+candidates detune Lp or ctune further. A smaller unit scales the characterised c_unit_f, and so
+the extraction's excess inside each MIM. c_plate_f changes only by the unit's bottom plate, its
+met3 area and edge over field with Magic's default coefficients (19.5 fF at 2.0 pF against 280 to
+292 fF characterised), because the rest of it is the driver's drains and the wiring. c_top_f is
+the top plate's route to its pin and does not change.
+
+Every candidate runs FFFF, TTTT, GGGG and FFTT at the three corners. The chosen candidate and
+today's combiner then run every composition of the four positions over F, G, T and 0 (35 codes).
+The positions are identical, so a code's figures depend only on how many positions take each
+letter. Both also run FFFF, TTTT and GGGG with the MIM at the kit's low and high values, and
+with a final stage and pre-drivers 1.3 times wider, which is a what-if of the output stage and
+not the circuit.
+
+The targets hold on the transistors at the worst corner, and the sweep holds the model to them
+with the margins that the model showed against the transistors with today's combiner:
+
+| target | transistors | model |
+|---|---|---|
+| peak output, every corner | 15.0 dBm or more | 15.0 dBm or more, with no credit for reading 0.30 dB low at ss_hot |
+| supply power at peak, tt | 130 mW or less | 122.6 mW or less (the transistors drew 6% more) |
+| all-Fc/3 efficiency | 17% or more at every corner, and not below today's | 18.2% or more, and not below today's model figure at any corner |
+| peak efficiency | 33% or more | 37% or more |
+| all-2Fc/3 efficiency | | 33% or more at every corner |
+
+### Choice
+
+The unit is 1.45 pF (5.8 pF a bank), Lp 4.69 nH, Ls 2.91 nH and ctune 3.466 pF (candidate
+u1.45_r16_lp0.9). Each primary is resonant with its bank at the MIM's high corner, so it is 10%
+capacitive at tt, and sees 16 ohm at Fc with the secondary loop tuned. The model's figures with
+the present output stage, from the record:
+
+| corner | code | pout dBm | eff % | pdc mW | primary rms mA | txo V |
+|---|---|---|---|---|---|---|
+| tt | FFFF | 17.57 | 47.9 | 119.4 | 36.5 | -2.12 to 2.27 |
+| tt | TTTT | 8.29 | 25.7 | 26.2 | 17.4 | -1.41 to 1.47 |
+| tt | GGGG | 14.16 | 38.8 | 67.3 | 30.7 | -2.46 to 2.27 |
+| ss_hot | FFFF | 15.18 | 41.3 | 79.8 | 27.8 | -1.32 to 1.61 |
+| ss_hot | TTTT | 6.74 | 22.1 | 21.4 | 16.0 | -1.14 to 1.27 |
+| ss_hot | GGGG | 11.74 | 31.5 | 47.5 | 24.7 | -1.98 to 1.66 |
+| ss_cold | FFFF | 15.03 | 41.3 | 77.0 | 27.5 | -1.36 to 1.63 |
+| ss_cold | TTTT | 7.15 | 24.6 | 21.1 | 16.4 | -1.18 to 1.29 |
+| ss_cold | GGGG | 11.75 | 33.4 | 44.8 | 24.5 | -2.08 to 1.66 |
+
+Today's combiner gives 16.28, 14.28 and 14.22 dBm at peak, 19.5, 16.5 and 19.9% with all cells
+at Fc/3 and 31.9, 25.7 and 27.6% with all cells at 2Fc/3 at tt, ss_hot and ss_cold, with 95.9 mW
+at tt. The choice meets every target but the all-2Fc/3 one in the model: 15.03 dBm at ss_cold,
+119.4 mW at tt, 22.1% at Fc/3 and 41.3% at peak at worst. All cells at 2Fc/3 give 31.5% at ss_hot,
+1.5 points short of 33%.
+
+The peak output at ss_cold and the supply power at tt bound the load between them. A lower
+load raises both (16 ohm gives 15.03 dBm and 119 mW, 14.5 ohm 15.12 dBm and 125 mW), so 16 ohm is
+the lowest load that keeps the supply target with its margin. A smaller bank with a larger Lp
+lowers the circulating current: all cells at Fc/3 at tt carry 10.5 mA rms at Fc/3 in each primary
+against 14.7 mA today, and all at 2Fc/3 12.6 and 12.0 mA at 2Fc/3 and 4Fc/3 against 18.0 and
+13.8 mA. It also costs output at the slow corners, where each cell's final stage is 11 to 16 ohm
+against 11 ohm at tt. Tuning Lp to the MIM's high corner returns 0.12 to 0.17 dB there. No
+combiner reaches 33% with all cells at 2Fc/3 at ss_hot and keeps the peak: the best is 33.1% with
+0.95 pF units (u0.95_r16_lp0.9), which gives 14.61 dBm at worst.
+
+With the MIM at the kit's low value the choice gives 14.85 dBm at ss_cold against 15.03 dBm,
+because its Lp is tuned to the high value, and 17.38 dBm and 118.6 mW at tt. That crossing (slow
+devices with a low MIM) lies outside the locked corners. Today's combiner moves by under 0.1 dB
+at peak either way.
+
+The output stage is the better lever for the 2Fc/3 mode. With the final stage and its
+pre-drivers 1.3 times wider, the choice gives 32.96% with all cells at 2Fc/3 at ss_hot and
+15.56 dBm at ss_cold, but 130.0 mW at tt. A 1.1 pF unit with Lp 6.19 nH, Ls 2.45 nH and ctune
+4.116 pF (u1.1_r18_lp0.9, 18 ohm) then meets every target in the model: 33.22% at ss_hot with all
+cells at 2Fc/3, 15.12 dBm at ss_cold, 119.6 mW at tt and 21.5% at Fc/3 at worst. On today's
+combiner the wider stage adds 0.38 dB at ss_cold and 0.9 points at 2Fc/3 at ss_hot. The unit is
+redrawn once, so it must be chosen together with the output stage: 1.45 pF with the present
+stage, 1.1 pF with one 1.3 times wider.
