@@ -11,7 +11,10 @@ saturates as the final stage does and a device near its threshold loses current 
 voltage. The
 plates carry their parasitic capacitance to the macro's vss and couple through the unit
 capacitance to the top plate, which drives the combiner of `bench/combiner.spice` (coupled
-primaries with their Q, the series secondaries, 1.64 pF and 50 ohm). The macro's rails reach the
+primaries with their Q, the series secondaries, the tuning capacitor and 50 ohm). Each primary
+closes on the macro's vss through its return strap, as the core's return pins do, so the banks'
+carrier current flows in the macro's rails and its decoupling and not in the vss lead. The
+secondaries return to the board's ground. The macro's rails reach the
 supply through the leads and the source resistance of `bench/package.spice`, decoupled by the
 core's 1 nF branch and the banks' own capacitance, so the rails bounce against the board as they
 do in the transistor runs. The network is integrated with second-order backward differences and
@@ -25,6 +28,13 @@ falling edge of each bank's phase, so the banks start 3 to 7 ns after `drv_en`. 
 clears the first flop at once and reaches en_k on the next falling edge of ph_k, so every cell's
 last pulse is whole and its plate is then held at vss. `awake` low clears both flops at once and
 lets every plate float. The inputs are sampled at each carrier cycle's clk edge.
+
+A cell at 2Fc/3 switches with fc but skips one pulse in three. Bank k skips the pulse that rises
+while its ring stage is high, one carrier period after bank k-1's, the same step as the Fc/3
+phases, so the three banks' Fc/3 and 2Fc/3 tones cancel in the series secondaries while Fc adds.
+Every pulse that passes is whole, with fc's own edges and the mux and driver delays of an Fc
+cell. The gated wave keeps two thirds of the carrier, so all cells at 2Fc/3 give about -3.5 dB
+against all at Fc. fc must run (`fc_en` high) while any position selects Fc or 2Fc/3.
 
 The network is not stepped while it is at rest with nothing queued. Once the plant's whole state
 repeats from one Fc/3 period to the next (within a part in 10^6, and 1 fs for every pending edge)
@@ -43,7 +53,7 @@ matched the stepped run within 1e-5 dB.
 | port | direction | description |
 |---|---|---|
 | awake, div_rst_n, ret_rst_n, fc_en, drv_en | input | the sequencer's outputs |
-| sel[7:0] | input | position p: sel[2p] selects Fc, sel[2p+1] selects Fc/3 |
+| sel[7:0] | input | position p: the pair (sel[2p+1], sel[2p]) selects 01 Fc, 10 Fc/3, 11 2Fc/3, 00 off |
 | pout_dbm | output | carrier power at the load over the last Fc/3 period, -200 when there is none |
 | phase_err_deg | output | worst departure of the bank phase steps from 120 degrees at Fc/3, 0 when no bank runs Fc/3 |
 | runt | output | high for a carrier period after a plate takes a pulse shorter than 40% of a period |
@@ -54,7 +64,7 @@ matched the stepped run within 1e-5 dB.
 
     vvp -n build/model/txpa_model_run.vvp +params=FILE +code=CCCC [+ampK=X] [+skewK_ps=X] [+trace=FILE]
 
-CCCC gives positions 0 to 3 as F (Fc), T (Fc/3) or 0 (off). `ampK` raises bank K's drive by that
+CCCC gives positions 0 to 3 as F (Fc), T (Fc/3), G (2Fc/3) or 0 (off). `ampK` raises bank K's drive by that
 fraction and `skewK_ps` delays bank K's Fc/3 phase. FILE holds "name = value" lines in SI units,
 and without it the module's typical values stand. The harness releases every control at once,
 waits for all three banks and six Fc/3 periods more, and prints the figures of the next two.
@@ -66,6 +76,9 @@ waits for all three banks and six Fc/3 periods more, and prints the figures of t
 | bank_fc3_dbc, bank_fc23_dbc | the same on the phasor sum of the three bank sources (the mean of each bank's plates) |
 | src_fc3_dbc, src_fc23_dbc | the same on the banks' open-circuit switched sources |
 | harm3_dbc, phase_err_deg, runts | the third carrier harmonic at the load, the phase error and the runts counted |
+| primaryK_rms_ma | primary K's rms current over the two periods |
+| primaryK_fc3_ma, primaryK_fc23_ma, primaryK_fc_ma, primaryK_fc43_ma, primaryK_fc53_ma | the rms of its components at Fc/3, 2Fc/3, Fc, 4Fc/3 and 5Fc/3 |
+| txoK_max_v, txoK_min_v, txo_max_v, txo_min_v | the extremes of top plate K against the board over the two periods, and of all three |
 
 A run exits non-zero on a bad argument, an unknown parameter or a failed run. A code takes 4 to 8
 CPU seconds, most of it in the 20 ps steps of the network.
@@ -80,7 +93,7 @@ It prints `error_db`, the two outputs beside each other and every parameter.
 
 | deck | block and load | parameters |
 |---|---|---|
-| array_ac | extracted txpa_array, static and at Fc; the final stages' devices as drawn | r_up_ohm, r_down_ohm, c_unit_f, c_plate_f, c_top_f (with the core's wire load), c_rail_f, the device tables, miller_up and miller_down, and the core's decoupling branch (c_decap_f, r_decap_ohm) |
+| array_ac | extracted txpa_array, static and at Fc; the final stages' devices as drawn | r_up_ohm, r_down_ohm, c_unit_f, c_plate_f, c_top_f (with the core's wire load), c_rail_f, the device tables, miller_up and miller_down, the core's decoupling branch (c_decap_f, r_decap_ohm) and one return strap (r_return_ohm) |
 | clock | txpa_div3 from 50 ohm clocks, loaded by the mux inputs | fc_rise_s, fc_fall_s, ph_rise0_s to ph_fall2_s, p_divider_w, the divider's clock load, fc's 10 to 90% edges for cell_timing |
 | cell_timing | txpa_shsmux into txpa_driver with fc's edges from the clock deck, loaded by one unit and a quarter of a primary, beside a second mux driving the first cell of the extracted txpa_array with every plate held at mid-rail | from the held cell: mux_rise_s, mux_fall_s, dead_rise_s, dead_fall_s, the four gate edges (edge_up_on_2 to edge_down_off_98); from the loaded cell: e_mux_j, e_driver_j |
 | buffer | txpa_inbuf from the carrier, loaded by the divider's clock charge | buffer_settle_s, clk_duty, p_buffer_w |
@@ -110,25 +123,36 @@ capacitance, both averaged over the swing by Simpson's rule (gate half on and th
 and 90% of vdd, or the drain at mid-rail and the gate at 10, 50 and 90% drive). The pre-driver's
 own output capacitance is not in the sum.
 
-The leads and source resistance are read from `bench/package.spice`. `enable_s` keeps its typical
-value, because the clock deck runs with `drv_en` low.
+The leads and source resistance are read from `bench/package.spice`, and the coils, their
+coupling and Q, the tuning capacitor and the load from the parameters and the load resistor of
+`bench/combiner.spice`, so a change of either reaches the model at its next characterisation. The
+characterisation fails if the combiner takes its coils' Q at another frequency than the carrier.
+`enable_s` keeps its typical value, because the clock deck runs with `drv_en` low.
 
 ## Accuracy
 
-Model and transistor peak output at each corner, from `signoff sim signoff/txpa.toml model`
-runs of this model (transistor figures from the extracted array, rest schematic):
+Model and transistor peak output at each corner, from `signoff sim signoff/txpa.toml model --corner X`
+runs of this model with the primaries on their return pins (transistor figures from the extracted
+array, rest schematic):
 
 | corner | model dBm | transistor dBm | error_db | model eff_pct | transistor eff_pct |
 |---|---|---|---|---|---|
-| tt | 16.282 | 16.350 | 0.068 | 46.3 | 44.6 |
-| ss_hot | 14.365 | 14.596 | 0.231 | 41.9 | 40.4 |
-| ss_cold | 14.248 | 14.075 | 0.174 | 42.3 | 38.3 |
-| ff_hot | 17.336 | 17.382 | 0.046 | 41.4 | 42.1 |
+| tt | 16.277 | 16.363 | 0.086 | 44.2 | 42.6 |
+| ss_hot | 14.279 | 14.578 | 0.299 | 40.1 | 39.1 |
+| ss_cold | 14.217 | 14.268 | 0.051 | 40.8 | 39.1 |
+| ff_hot | 17.251 | 17.303 | 0.052 | 39.2 | 39.8 |
 
-Every corner is now within the 0.5 dB of row model_peak. The worst is ss_hot, where the model
-reads 0.23 dB low. The efficiency is still 1.5 to 4 points high at the ss corners (at ss_cold the
-model draws 62.9 mW against 66.6 mW), and the drivers' own energy still comes from the loaded cell
-on the schematic driver, which has none of the layout's wiring.
+Every corner is within the 0.5 dB of row model_peak. The worst is ss_hot, where the model reads
+0.30 dB low. The efficiency reads 1.0 to 1.7 points high at tt and the ss corners (at ss_cold the
+model draws 64.7 mW against 68.3 mW), and the drivers' own energy still comes from the loaded cell
+on the schematic driver, which has none of the layout's wiring. With the return pins the carrier
+current of the PMOS half-cycles closes through the core's decoupling, whose 0.4 ohm now counts in
+both the model and the transistors: at tt the transistors draw 101.6 mW against 96.8 mW in the
+clean-clone CI run at commit 5fba7c8, before the return pins.
+
+With all cells at Fc/3 the model reads 19.46, 16.53 and 19.89% at tt, ss_hot and ss_cold against
+18.80, 16.32 and 18.73% on the transistors (`signoff sim signoff/txpa.toml fc3 --corner X
+--samples 0` on the circuit of commit 9fe9e75, extracted array), 0.2 to 1.2 points high.
 
 The sixth attempt followed the waveforms of one bank cell at ss_cold (the model's trace against
 the peak deck at the same corner, extracted array and the rest on the schematic, with the first
@@ -154,3 +178,91 @@ Each attempt so far, at tt and ss_cold:
 | gates as states: edges of a cell with its output held, and the plate's pull through the final devices' gate-to-drain capacitance | 0.008 | 0.626 |
 | the held edges followed segment by segment with their tails, device tables interpolated in their logarithm with the current at half supply, and fc into the mux with the divider's own edges | 0.065 | 0.400 |
 | the same with the held cell on the extracted array | 0.068 | 0.174 |
+| the same with each primary closed on the macro's vss through its return strap, as the core now does | 0.086 | 0.051 |
+
+## Combiner and bank sweep
+
+`make -j3 combiner-sweep` characterises the model at tt, ss_hot and ss_cold (bench `model`, three
+at once) and runs `model/combiner_sweep.py` on the three parameter files. It writes
+`doc/combiner_sweep.csv`, whose first line names the runs and the commit, and
+`doc/combiner_sweep.png`. The whole target took 106 CPU minutes and 36 minutes on three cores at
+commit e25af3a, and it needs matplotlib for the plot.
+
+Each candidate sets the unit capacitance (four units a bank), the primary inductance Lp, the
+secondary inductance Ls and the tuning capacitor ctune. Every coil keeps its Q of 12 and the
+coupling stays at 0.8, because both are properties of the transformers. Lp is resonant at 915 MHz
+with four units at the MIM's nominal 2.0 fF/um2 (lp_ratio 1) or at its high 2.23 fF/um2, where
+the ss corners sit (lp_ratio 0.9). Ls sets the resistance that each primary sees at Fc with the
+secondary loop tuned (load_ohm, 25.4 ohm today), and ctune tunes 3 Ls at 915 MHz. A few
+candidates detune Lp or ctune further. A smaller unit scales the characterised c_unit_f, and so
+the extraction's excess inside each MIM. c_plate_f changes only by the unit's bottom plate, its
+met3 area and edge over field with Magic's default coefficients (19.5 fF at 2.0 pF against 280 to
+292 fF characterised), because the rest of it is the driver's drains and the wiring. c_top_f is
+the top plate's route to its pin and does not change.
+
+Every candidate runs FFFF, TTTT, GGGG and FFTT at the three corners. The chosen candidate and
+today's combiner then run every composition of the four positions over F, G, T and 0 (35 codes).
+The positions are identical, so a code's figures depend only on how many positions take each
+letter. Both also run FFFF, TTTT and GGGG with the MIM at the kit's low and high values, and
+with a final stage and pre-drivers 1.3 times wider, which is a what-if of the output stage and
+not the circuit.
+
+The targets hold on the transistors at the worst corner, and the sweep holds the model to them
+with the margins that the model showed against the transistors with today's combiner:
+
+| target | transistors | model |
+|---|---|---|
+| peak output, every corner | 15.0 dBm or more | 15.0 dBm or more, with no credit for reading 0.30 dB low at ss_hot |
+| supply power at peak, tt | 130 mW or less | 122.6 mW or less (the transistors drew 6% more) |
+| all-Fc/3 efficiency | 17% or more at every corner, and not below today's | 18.2% or more, and not below today's model figure at any corner |
+| peak efficiency | 33% or more | 37% or more |
+| all-2Fc/3 efficiency | | 33% or more at every corner |
+
+### Choice
+
+The unit is 1.45 pF (5.8 pF a bank), Lp 4.69 nH, Ls 2.91 nH and ctune 3.466 pF (candidate
+u1.45_r16_lp0.9). Each primary is resonant with its bank at the MIM's high corner, so it is 10%
+capacitive at tt, and sees 16 ohm at Fc with the secondary loop tuned. The model's figures with
+the present output stage, from the record:
+
+| corner | code | pout dBm | eff % | pdc mW | primary rms mA | txo V |
+|---|---|---|---|---|---|---|
+| tt | FFFF | 17.57 | 47.9 | 119.4 | 36.5 | -2.12 to 2.27 |
+| tt | TTTT | 8.29 | 25.7 | 26.2 | 17.4 | -1.41 to 1.47 |
+| tt | GGGG | 14.16 | 38.8 | 67.3 | 30.7 | -2.46 to 2.27 |
+| ss_hot | FFFF | 15.18 | 41.3 | 79.8 | 27.8 | -1.32 to 1.61 |
+| ss_hot | TTTT | 6.74 | 22.1 | 21.4 | 16.0 | -1.14 to 1.27 |
+| ss_hot | GGGG | 11.74 | 31.5 | 47.5 | 24.7 | -1.98 to 1.66 |
+| ss_cold | FFFF | 15.03 | 41.3 | 77.0 | 27.5 | -1.36 to 1.63 |
+| ss_cold | TTTT | 7.15 | 24.6 | 21.1 | 16.4 | -1.18 to 1.29 |
+| ss_cold | GGGG | 11.75 | 33.4 | 44.8 | 24.5 | -2.08 to 1.66 |
+
+Today's combiner gives 16.28, 14.28 and 14.22 dBm at peak, 19.5, 16.5 and 19.9% with all cells
+at Fc/3 and 31.9, 25.7 and 27.6% with all cells at 2Fc/3 at tt, ss_hot and ss_cold, with 95.9 mW
+at tt. The choice meets every target but the all-2Fc/3 one in the model: 15.03 dBm at ss_cold,
+119.4 mW at tt, 22.1% at Fc/3 and 41.3% at peak at worst. All cells at 2Fc/3 give 31.5% at ss_hot,
+1.5 points short of 33%.
+
+The peak output at ss_cold and the supply power at tt bound the load between them. A lower
+load raises both (16 ohm gives 15.03 dBm and 119 mW, 14.5 ohm 15.12 dBm and 125 mW), so 16 ohm is
+the lowest load that keeps the supply target with its margin. A smaller bank with a larger Lp
+lowers the circulating current: all cells at Fc/3 at tt carry 10.5 mA rms at Fc/3 in each primary
+against 14.7 mA today, and all at 2Fc/3 12.6 and 12.0 mA at 2Fc/3 and 4Fc/3 against 18.0 and
+13.8 mA. It also costs output at the slow corners, where each cell's final stage is 11 to 16 ohm
+against 11 ohm at tt. Tuning Lp to the MIM's high corner returns 0.12 to 0.17 dB there. No
+combiner reaches 33% with all cells at 2Fc/3 at ss_hot and keeps the peak: the best is 33.1% with
+0.95 pF units (u0.95_r16_lp0.9), which gives 14.61 dBm at worst.
+
+With the MIM at the kit's low value the choice gives 14.85 dBm at ss_cold against 15.03 dBm,
+because its Lp is tuned to the high value, and 17.38 dBm and 118.6 mW at tt. That crossing (slow
+devices with a low MIM) lies outside the locked corners. Today's combiner moves by under 0.1 dB
+at peak either way.
+
+The output stage is the better lever for the 2Fc/3 mode. With the final stage and its
+pre-drivers 1.3 times wider, the choice gives 32.96% with all cells at 2Fc/3 at ss_hot and
+15.56 dBm at ss_cold, but 130.0 mW at tt. A 1.1 pF unit with Lp 6.19 nH, Ls 2.45 nH and ctune
+4.116 pF (u1.1_r18_lp0.9, 18 ohm) then meets every target in the model: 33.22% at ss_hot with all
+cells at 2Fc/3, 15.12 dBm at ss_cold, 119.6 mW at tt and 21.5% at Fc/3 at worst. On today's
+combiner the wider stage adds 0.38 dB at ss_cold and 0.9 points at 2Fc/3 at ss_hot. The unit is
+redrawn once, so it must be chosen together with the output stage: 1.45 pF with the present
+stage, 1.1 pF with one 1.3 times wider.
