@@ -14,8 +14,8 @@ PACKAGE = "bench/package.spice"
 COMBINER = "bench/combiner.spice"
 DECAP = {"rdamp": {"vdd": "decap_vdd", "dec_g": "decap_gate"}, "xdec": {"vss": "0", "dec_g": "decap_gate"}}
 RETURN = {"rrtn0": {"rtn0": "return_pin", "vss": "0"}}
-COMBINER_PARAMS = {"lp": "l_primary_h", "ls": "l_secondary_h", "kc": "k_coupling", "qcoil": "q_coil",
-                   "ctune": "c_tune_f"}
+COMBINER_PARAMS = {"combiner_lp": "l_primary_h", "combiner_ls": "l_secondary_h", "combiner_k": "k_coupling",
+                   "combiner_q": "q_coil", "combiner_ctune": "c_tune_f"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
 MODEL_SOURCES = ["model/txpa_model.sv", "model/txpa_model_run.sv"]
@@ -190,17 +190,26 @@ def combiner():
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words[1:])):
                 if not value.startswith("{"):
                     values[name.lower()] = spice_value(value, f"{COMBINER}: {name}")
-    missing = [name for name in (*COMBINER_PARAMS, "fcar") if name not in values]
+    missing = [name for name in (*COMBINER_PARAMS, "combiner_f") if name not in values]
     if missing:
         raise Failure(f"{COMBINER} sets no {', '.join(missing)}")
 
-    # The coils' resistance is omega L / Q at fcar, and the model takes it at the carrier
-    if abs(values["fcar"] - CARRIER_HZ) > 1.0:
-        raise Failure(f"{COMBINER} takes its coil Q at {values['fcar']:g} Hz, not the carrier's {CARRIER_HZ:g} Hz")
+    # The coils' resistance is omega L / Q at combiner_f, and the model takes it at the carrier
+    if abs(values["combiner_f"] - CARRIER_HZ) > 1.0:
+        raise Failure(f"{COMBINER} takes its coil Q at {values['combiner_f']:g} Hz, not the carrier's {CARRIER_HZ:g} Hz")
     params = {model: values[name] for name, model in COMBINER_PARAMS.items()}
-    load = [line.split() for line in lines if line.split()[0].lower() == "rload"]
+    # Take the load of the three-way combiner, not of its one-bank share
+    inside, load = False, []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "txpa_combiner"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == "rload":
+            load.append(words)
     if len(load) != 1 or len(load[0]) != 4:
-        raise Failure(f"{COMBINER} has no single load resistor rload")
+        raise Failure(f"{COMBINER} has no single load resistor rload in txpa_combiner")
     params["r_load_ohm"] = spice_value(load[0][3], f"{COMBINER}: rload")
     for name, value in params.items():
         if not value > 0.0:
