@@ -22,8 +22,13 @@ vref ref_s 0 pulse(0 {vdd} 1n 1n 1n {tref/2-1n} {tref} 5)
 * bench holds moved within its bound (output 0.008 dB, excursion 11 mV, wake-up
 * and pd_order unchanged), and the run took 13% less CPU; spurs under -55 dBc,
 * which no row here holds and which neither run resolves, moved by up to 7 dB.
+* Before div_rst_n rises at 61 ns only the buffer and the sequencer run, and the
+* step is capped at 80 ps; the step bound holds it to 20 ps from 60 ns on.
+.model step_bound txpa_step_bound start=60n step=20p
+nbound bound step_bound
+rbound bound 0 1meg
 .options trtol=15
-.tran 10p 124n 0 20p
+.tran 10p 124n 0 80p
 
 .control
 set num_threads=1
