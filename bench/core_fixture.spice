@@ -4,7 +4,6 @@
 .include design/txpa_core.spice
 .include bench/combiner.spice
 .include bench/package.spice
-.param precap=15p
 .options klu
 
 * Supply through the package
@@ -49,15 +48,13 @@ xcore vdd vss vddc vssc rf_inp rf_inn awake bleed div_rst_n ret_rst_n fc_en drv_
 xcomb txo0 txo1 txo2 rtn0 rtn1 rtn2 out 0 txpa_combiner
 
 * Run to 32.107104 ns: tools/tones.py reads the last two Fc/3 periods (--periods 2
-* in signoff/txpa.toml), which begin 7.5 to 9 ns after the last bank starts. From
-* the divider's release on, the step is capped below the mux's shortest dead time,
-* 18 ps at ff_hot, with a loose truncation-error tolerance so that the cap sets it.
-* Before it only the buffer runs, and the truncation error sets the step.
-.model step_bound txpa_step_bound start=5.4n step=15p
-nbound bound step_bound
-rbound bound 0 1meg
+* in signoff/txpa.toml), which begin 7.5 to 9 ns after the last bank starts. The step
+* is capped below the mux's shortest dead time, 18 ps at ff_hot, with a loose
+* truncation-error tolerance so that the cap sets it. The clock check before the
+* divider's release needs the same step: an 80 ps cap there moved clkb's duty by
+* 0.5 points.
 .options trtol=15
-.tran 10p 32.107104n 0 {precap}
+.tran 10p 32.107104n 0 15p
 
 * The nodes that bench/core_measure.spice writes for tools/tones.py
 .save v(out) i(vsup) v(vsrc) v(vdd) v(vss) v(estore) v(vddc) v(vssc) v(xcore.clk) v(xcore.clkb) v(txo0) v(txo1) v(txo2)
