@@ -515,3 +515,76 @@ These cuts take an estimated 4.5 CPU minutes off a CI run (3 in the core runs an
 model's peak runs, 1.5 in the power-down runs and div3_phase). The core and wake-up runs spend their time in about
 four Newton iterations over every device at every 15 or 20 ps step, and no option
 tried lowers that count without moving a figure.
+
+The primaries' current bounced the macro's vss
+-----------------------------------------------
+Each primary closed on the board's ground, so the carrier current of every bank came
+back through the macro's 0.5 nH vss lead. At peak at ss_cold the macro's vss moved
+from -0.30 to +0.39 V against the board at every carrier edge, and in the first
+periods after the enable a bottom plate went 0.96 V below it (peak bench, extracted
+array, rest schematic, clean-clone CI run at 5fba7c8). Each primary now closes on a
+return pin of its own beside its txo, which the macro joins to vss at its bank through
+a met5 strap, and both bond wires of a primary count in its inductance. In the same
+peak run at commit 9fe9e75 the macro's vss stays within -0.02 and +0.03 V of the board
+at ss_cold, the output rose from 14.07 to 14.27 dBm and the turn-on excursion fell
+from 0.96 to 0.61 V.
+
+The carrier current of the PMOS half now closes through the core's decoupling instead
+of the package, so the efficiency at tt fell from 44.6 to 42.6% and the supply ripple
+rose from 24 to 57 mV. The decoupling's 0.4 ohm damping resistor dissipates 0.78 mW of
+that (measured in the peak run at tt), and the load's third harmonic rose from -15.2
+to -11.6 dBc, since the leads no longer sit in the primaries' loops. The array bench,
+whose bank had only its own 8 pF, lost its plate swing at ss_cold (39% duty, 9.6 dBm)
+until it was given the bank's share of the macro's supply: three pin pairs in series
+and a third of the core's decoupling behind three times its resistance.
+
+awake stepped every bottom plate at once
+----------------------------------------
+In power-down both final devices are off and the plates float up to vdd. ``awake``
+then turned every final NMOS on in one edge, and the step of twelve plates rang the
+combiner: 1.37 V peak reached the load at tt, 3 ns after pd's release (wake bench,
+commit 9fe9e75). Each driver now has a bleed NMOS (2 um by 1 um) on its plate, driven
+by the sequencer's ``bleed`` output from pd's release until ``div_rst_n`` rises, and
+the muxes hold the final NMOS only from ``div_rst_n`` on. The plates come down in
+about 12 ns at every corner, which the series-resonant combiner hardly passes, and the
+load's peak before ``drv_en`` is 31 mV at tt, 28 mV at ss_cold and 38 mV at ff_hot
+(row burst, wake bench at commit 5b84e9a). The bleed device is off in power-down, so
+the plates still float up and the power-down current stays at 5.9 uA at ff_hot.
+
+The finger merge read only the first line of the subcircuit
+------------------------------------------------------------
+With the bleed port the extracted ``.subckt`` line of the array ran onto a
+continuation line, and ``layout/merge_fingers.py`` compared only the first line's
+ports with the schematic's and refused the netlist. It now joins continuation lines
+before it reads the netlist.
+
+The combiner and bank were chosen on the model
+----------------------------------------------
+With the primaries on their return pins the model read 14.22 dBm at peak at ss_cold,
+16.5% with all cells at Fc/3 and 25.7% at 2Fc/3 at ss_hot. Each primary kept its own
+Lp and bank at the subharmonics, so it circulated 15 mA rms at Fc/3 in the Fc/3 mode
+and 18 mA at 2Fc/3 in the 2Fc/3 mode, through the switches and the coils. The sweep of
+``make combiner-sweep`` (``doc/combiner_sweep.csv``, model, tt, ss_hot and ss_cold,
+commit e25af3a) chose a 1.45 pF unit with a 4.69 nH primary resonant at the MIM's high
+corner and a 2.91 nH secondary, so each primary sees 16 ohm at Fc (tuning capacitor
+3.466 pF). In the model it gives 15.03 dBm at ss_cold, 119.4 mW at tt, 22.1% at Fc/3
+and 41.3% at peak at worst, and the Fc/3 current of a primary falls from 14.7 to
+10.5 mA rms at tt. The peak at ss_cold and the supply power at tt bound the load: 14.5
+ohm gives 15.12 dBm but 125 mW. The all-2Fc/3 efficiency misses its 33% at ss_hot
+(31.5%), and no combiner reaches it without losing the peak: the best, with 0.95 pF
+units, gives 33.1% and only 14.61 dBm. A final stage 1.3 times wider would reach
+33.2% with a 1.1 pF unit (model estimate), so the output stage is the lever left for
+the 2Fc/3 mode.
+
+On the transistors (extracted array, rest schematic, runs without mismatch at commit
+6a6667a) the choice gives 15.22 dBm at ss_cold and 126.1 mW at tt, and the all-Fc/3
+efficiency rose from 16.26 to 22.15% at ss_hot. With the smaller subharmonic current
+the plates' steady overshoot with all cells at Fc/3 fell from 0.60 to 0.28 V at
+ss_cold (row swing_fc3), the fourth attempt at that row.
+
+A larger MIM half shorted a plate to the top plate
+--------------------------------------------------
+The planted layout fault drew one MIM half 21.21 um square. Once the halves shrank to
+18.91 um, that half reached past its unit's wiring and the extraction joined drv2 to
+txo, so the fault's build failed instead of LVS catching it. The fault now draws the
+half 18.01 um square, 4.6% less capacitance for that unit.
