@@ -588,3 +588,30 @@ The planted layout fault drew one MIM half 21.21 um square. Once the halves shra
 18.91 um, that half reached past its unit's wiring and the extraction joined drv2 to
 txo, so the fault's build failed instead of LVS catching it. The fault now draws the
 half 18.01 um square, 4.6% less capacitance for that unit.
+
+The plates overshoot at turn-on while the primaries' current builds
+--------------------------------------------------------------------
+Rows turnon_peak and turnon_fc3 hold the excursion of any plate past the macro's rails
+between the enable and the analysis window. In the first periods the primaries'
+current has not settled into phase with the plates, so at an edge it flows the wrong
+way through the dead time and a floating plate runs on until a drain junction clamps
+it, about 0.6 V past the rail. With all cells at Fc at ss_cold it is bank 0's plates
+at their second fall, and with all cells at Fc/3 it is the last bank's plates at
+their first rise, while the current that the running banks induce in its primary
+flows out of them. Three attempts were recorded, figures from peak at ss_cold
+(extracted array, rest schematic):
+
+* The return pins took the primaries' current off the vss lead: 0.96 to 0.61 V (peak
+  runs at 9fe9e75).
+* The new combiner and bank, with less circulating current: 0.65 V (clean-clone CI run
+  at ee63f0a), and 0.58 to 0.63 V with all cells at Fc/3.
+* A turn-on ramp, tried on the bench only: positions 1 to 3 enabled one Fc/3 period
+  apart after every bank had started with position 0, each enable moved while fc is
+  low. The excursion fell to 0.19 V at ss_cold, with the same settled output and
+  efficiency. With Fc/3 cells a ramp must follow each bank's phase, so it cannot be
+  tried from the bench's static select lines. It is not built: the last position
+  would start 9.8 ns later, every core run would need about 10 ns more to settle, and
+  that is about 25 CPU minutes of a CI run that measured 119.8 minutes for
+  ``signoff/txpa.toml`` at ee63f0a against the project's 125.
+
+Both rows stay open in ``signoff/pending``.
