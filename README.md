@@ -4,7 +4,7 @@ daybreak_txpa is a hard macro for a sub-GHz IoT radio: a three-way, phase-interl
 subharmonic-switching switched-capacitor power amplifier (SCPA) for 915 MHz on SKY130,
 built from 1.8 V devices only. Three banks of four unit cells drive the three primaries
 of an off-chip series transformer combiner into 50 ohm. Each cell switches the bottom
-plate of its 2.0 pF MIM unit with the carrier (Fc), with a 50%-duty square wave at Fc/3,
+plate of its 1.45 pF MIM unit with the carrier (Fc), with a 50%-duty square wave at Fc/3,
 or holds it at vss. The third harmonic of the Fc/3 wave is the carrier at one third of
 full amplitude, so a cell at Fc/3 gives 9.5 dB of back-off without touching the supply
 or the load. Bank k's Fc/3 wave starts one carrier period after bank k-1's, so the Fc/3
@@ -17,14 +17,15 @@ Switching Digital Power Amplifier, Sections II.B and II.C. Its datasheet is
  rf_inp/rf_inn --> txpa_inbuf --clk, clkb--> txpa_div3 --fc, ph0..2, en0..2--+
                         ^                        ^                            |
                         | awake    div_rst_n, ret_rst_n, fc_en, drv_en        v
- ref_clk, pd,  --> txpa_seq --sel[7:0], awake-----------------> 12 x txpa_shsmux
- mode[7:0]         (standard cells)                                 | pg, ng
-       buffer, divider and sequencer on vddc/vssc                   v
+ ref_clk, pd,  --> txpa_seq --sel[7:0], div_rst_n (hold) -----> 12 x txpa_shsmux
+ mode[7:0]         (standard cells) --bleed-----------------+       | pg, ng
+       buffer, divider and sequencer on vddc/vssc          v       v
                                   3 x txpa_array = 4 x txpa_driver + txpa_capbank
-                                  (drawn, on vdd/vss)               | txo0, txo1, txo2
+                                  (drawn, on vdd/vss)               | txo0..2, rtn0..2
                                                                     v
                           combiner (test load, off the macro): three transformers,
-                          secondaries in series with a tuning capacitor into 50 ohm
+                          each primary from txo_k to rtn_k, secondaries in series
+                          with a tuning capacitor into 50 ohm
 ```
 
 ## Results
