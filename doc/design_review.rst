@@ -297,3 +297,101 @@ found there and how each is covered now.
      - None: both are timing-only cells on inputs that are synchronous to ref_clk,
        and the flow's slow and fast timing covers the routed netlist.
      - ``flow/seq_flow.sh`` (rows seq_setup, seq_hold, seq_route).
+
+Review of the specification as built
+------------------------------------
+
+The built design was read again once the specification was met, with the waveforms of
+the peak, fc3, mixed and wake runs of a clean-clone CI run at every corner, and the
+plan's next steps (headroom, return path, wake-up, the 2Fc/3 mode, CPU) were worked
+through by hand. These rows are the faults found there and how each is covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - Peak output at ss_cold was 14.07 dBm extracted, 0.07 dB above the row, with
+       the straps' resistance not extracted and every MIM counted 4.4% high. Each step
+       after the specification (a third mux input, a drawn phase path) costs output.
+     - high
+     - The combiner and the bank chosen together on the model (1.45 pF units, 4.69 nH
+       primaries resonant at the MIM's high corner, 2.91 nH secondaries, 16 ohm at
+       Fc), with project rows on the headroom.
+     - ``peak`` at every corner with the extracted array: rows pout_peak and
+       pout_goal (at least 15 dBm), eff_peak_goal, pdc_peak_goal; the sweep of
+       ``make combiner-sweep`` (``doc/combiner_sweep.csv``).
+   * - N2
+     - The primaries returned through the 0.5 nH vss lead: at peak at ss_cold the
+       macro's vss moved from -0.30 to +0.39 V against the board, and in the first
+       periods a plate went 0.96 V below it, 0.73 V past a rail with all cells at Fc/3.
+     - high
+     - A return pin beside each txo, joined to vss at its bank by a met5 strap; the
+       package that every figure assumes is stated in the datasheet.
+     - ``peak`` prints vss_max_v and vss_min_v at every corner; rows turnon_peak and
+       turnon_fc3 at every corner, open in ``signoff/pending`` after three recorded
+       attempts (design notes).
+   * - N3
+     - The plates floated to vdd in power-down and ``awake`` pulled all twelve to vss
+       in one edge: 0.98 to 1.50 V peak reached the load 85 ns before ``drv_en``.
+     - medium
+     - A bleed device on each plate, on from pd's release until ``div_rst_n``, and
+       the final NMOS held only from ``div_rst_n``.
+     - Row burst on the ``wake`` bench at every corner; rows pd_current and wake.
+   * - N4
+     - With fc_en raised only for Fc positions, a code with every position at 2Fc/3
+       would stop fc and the output.
+     - high
+     - The 2Fc/3 mode is not built yet; its sequencer decode must raise fc_en for Fc
+       or 2Fc/3.
+     - The 2Fc/3 mode's work (``seq_bench`` cases 0xFF and 0xFA); listed as
+       gating_2fc3 in ``signoff/pending``.
+   * - N5
+     - The 2Fc/3 budget counted only the carrier current, but each primary keeps Lp and
+       its bank at the subharmonics and circulates about 27 and 18 mA at 2Fc/3 and
+       4Fc/3, so all cells at 2Fc/3 would give about 33% at tt and 26% at ss_cold.
+     - high
+     - The combiner and bank chosen for a higher reactance at the subharmonics; the
+       model's harness runs the 2Fc/3 wave (letter G) and prints each primary's rms
+       current.
+     - ``make combiner-sweep``: the model's all-2Fc/3 code reads 31.5% at ss_hot with
+       the chosen combiner, open as model_2fc3 in ``signoff/pending``; the g23 bench
+       of the 2Fc/3 mode's work.
+   * - N6
+     - A turn-on ramp delays the last position by 9.8 ns, about 25 CPU minutes a CI
+       run, which the budget did not count.
+     - high
+     - The return path first; the ramp was tried on the bench only and is not built,
+       for its CPU.
+     - The clean-clone CI run's CPU time (``doc/cputime.csv``); the design notes.
+   * - N7
+     - txo swings 2.05 V either way at tt and 2.37 V at ff_hot at peak, and further
+       with the circulating currents of the 2Fc/3 mode or a lower load line.
+     - medium
+     - The datasheet states the range of each mode at ff_hot.
+     - ``peak``, ``fc3`` and ``mixed`` print txo_max_v and txo_min_v at every corner;
+       the 2Fc/3 mode's g23 bench adds its own.
+   * - N8
+     - Row mim_extraction was a tool item with no own check standing in.
+     - low
+     - The array bench also runs the extraction with the coupling inside each MIM
+       taken off, from a lone MIM half extracted alike.
+     - ``array`` prints pout_nomim_dbm beside array_pout at every corner.
+   * - N9
+     - The mode-change record and its plot came from a commit with uncommitted
+       changes.
+     - low
+     - Recorded again from a commit.
+     - ``make mode-change`` (``doc/mode_change.csv``).
+   * - N10
+     - With all cells at Fc/3 the plates went 0.60 V past vdd at ss_cold in steady
+       state, unmet after three attempts: they float through the falling dead time
+       while the primary's subharmonic current charges them.
+     - medium
+     - A fourth attempt at the cause: the new combiner's smaller subharmonic current.
+     - Row swing_fc3, 0.28 V at ss_cold, open in ``signoff/pending``.
