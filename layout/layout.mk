@@ -22,7 +22,7 @@ build/layout/txpa_array.gds: layout/txpa_array.tcl
 # Extract the bank's capacitance, then merge parallel fingers
 # Magic's own merge puts a whole net's junction area on one device and then
 # multiplies it by the device count, so the fingers are merged afterwards.
-build/layout/txpa_array.spice: build/layout/txpa_array.gds layout/txpa_array_extract.tcl \
+build/layout/txpa_array.spice: build/layout/txpa_array.gds layout/txpa_array_extract.tcl layout/extract_c.tcl \
   layout/merge_fingers.py design/txpa_array.spice
 	@rm -rf build/layout/extract && mkdir -p build/layout/extract
 	cd build/layout/extract && LAYOUT_GDS=$(abspath $<) PDK_ROOT=$(PDK_ROOT) \
@@ -38,7 +38,7 @@ build/layout/txpa_array.spice: build/layout/txpa_array.gds layout/txpa_array_ext
 # plate coupling is taken off each plate pair.
 MIM_SIDE = $(shell sed -n 's/^set mim_side \([0-9.]*\).*/\1/p' layout/txpa_array.tcl)
 
-build/layout/mim_lone.spice: layout/mim_lone.tcl layout/txpa_array.tcl
+build/layout/mim_lone.spice: layout/mim_lone.tcl layout/extract_c.tcl layout/txpa_array.tcl
 	@rm -rf build/layout/mim && mkdir -p build/layout/mim
 	cd build/layout/mim && MIM_SIDE=$(MIM_SIDE) PDK_ROOT=$(PDK_ROOT) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/mim_lone.tcl) </dev/null > magic.log 2>&1 \

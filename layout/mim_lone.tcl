@@ -2,6 +2,7 @@
 
 crashbackups stop
 drc off
+source [file join [file dirname [info script]] extract_c.tcl]
 cellname rename (UNNAMED) mim_lone
 load mim_lone
 
@@ -20,14 +21,6 @@ label bottom c metal3
 port make 2
 
 # Extract its capacitance as the bank's extraction does
-select top cell
-extract no resistance
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-ext2spice merge none
-ext2spice -o mim_lone.spice
+extract_capacitance mim_lone.spice
 puts "mim_lone: extracted a [format %.2f $side] um MIM half"
 quit -noprompt
