@@ -322,9 +322,10 @@ def parameters(context, vdd):
                   context)
     cell = block("cell_timing", ["mux_rise_s", "mux_fall_s", "dead_rise_s", "dead_fall_s", "fc_rise_at_s", "fc_fall_at_s",
                                  "mux_w", "driver_w", "pin_w", "pin_a2"], context,
-                 {"fc_rise_edge": f"{clock['fc_rise_edge_s']:.6g}", "fc_fall_edge": f"{clock['fc_fall_edge_s']:.6g}"},
+                 {"fc_rise_edge": f"{clock['fc_rise_edge_s']:.6g}", "fc_fall_edge": f"{clock['fc_fall_edge_s']:.6g}",
+                  "c_wire_pg": f"{wire_load('cw_pg0_0'):.6g}", "c_wire_ng": f"{wire_load('cw_ng0_0'):.6g}"},
                  array_probe(context[1]))
-    buffer = block("buffer", ["buffer_settle_s", "clk_duty", "p_buffer_w"], context,
+    buffer = block("buffer", ["buffer_settle_s", "clkb_lag_s", "p_buffer_w"], context,
                    {"c_clock": f"{clock['c_clock_f']:.6g}"})
 
     params = {"vdd_v": vdd}
@@ -339,7 +340,7 @@ def parameters(context, vdd):
     params.update(edge_shapes(held, cell["fc_rise_at_s"], cell["fc_fall_at_s"]))
     params.update({key: clock[key] for key in ("fc_rise_s", "fc_fall_s", "ph_rise0_s", "ph_rise1_s", "ph_rise2_s",
                                                "ph_fall0_s", "ph_fall1_s", "ph_fall2_s", "p_divider_w")})
-    params.update({key: buffer[key] for key in ("buffer_settle_s", "clk_duty", "p_buffer_w")})
+    params.update({key: buffer[key] for key in ("buffer_settle_s", "clkb_lag_s", "p_buffer_w")})
 
     # Take the driver's own energy a cycle: its supply less what leaves its pin, its
     # switch loss and the charge of its own output capacitance, which the model's

@@ -33,7 +33,7 @@ module txpa_model #(
   parameter real PH_FALL1_S    = 292.2e-12,
   parameter real PH_FALL2_S    = 292.1e-12,
   parameter real ENABLE_S      = 150e-12,
-  parameter real CLK_DUTY      = 0.494,
+  parameter real CLKB_LAG_S    = 545e-12,
 
   // Wake-up
   parameter real BUFFER_SETTLE_S = 12.0e-9,
@@ -145,7 +145,7 @@ module txpa_model #(
   real ph_rise_s[BANKS] = '{PH_RISE0_S, PH_RISE1_S, PH_RISE2_S};
   real ph_fall_s[BANKS] = '{PH_FALL0_S, PH_FALL1_S, PH_FALL2_S};
   real enable_s = ENABLE_S;
-  real clk_duty = CLK_DUTY;
+  real clkb_lag_s = CLKB_LAG_S;
   real buffer_settle_s = BUFFER_SETTLE_S;
   real f_carrier_hz = F_CARRIER_HZ;
   real l_primary_h = L_PRIMARY_H;
@@ -194,7 +194,7 @@ module txpa_model #(
     else if (name == "ph_fall1_s") ph_fall_s[1] = value;
     else if (name == "ph_fall2_s") ph_fall_s[2] = value;
     else if (name == "enable_s") enable_s = value;
-    else if (name == "clk_duty") clk_duty = value;
+    else if (name == "clkb_lag_s") clkb_lag_s = value;
     else if (name == "buffer_settle_s") buffer_settle_s = value;
     else if (name == "f_carrier_hz") f_carrier_hz = value;
     else if (name == "l_primary_h") l_primary_h = value;
@@ -868,8 +868,8 @@ module txpa_model #(
       end
 
     if (trace_fd != 0)
-      $fdisplay(trace_fd, "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", t1, plate_new[0], plate_new[4], plate_new[8],
-                top_new[0], r_load_ohm * secondary_new, gate_new[0][UP] - gate_new[0][DOWN], rail_vdd_new, rail_vss_new);
+      $fdisplay(trace_fd, "%.6e %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f %.6f", t1, plate_new[0], plate_new[4], plate_new[8],
+                top_new[0], r_load_ohm * secondary_new, gate_new[0][UP], gate_new[0][DOWN], rail_vdd_new, rail_vss_new);
 
     // Shift the history
     rail_vdd_2 = rail_vdd_1; rail_vdd_1 = rail_vdd_new; rail_vdd = rail_vdd_new;
@@ -1079,8 +1079,8 @@ module txpa_model #(
     bit  [2:0] next_ring, next_retimed;
     int  k, p, i;
 
-    // clkb rises as clk falls
-    half = clk_duty * period_s;
+    // clkb rises clkb_lag_s after clk, about half a period whatever clk's duty
+    half = clkb_lag_s;
 
     // Buffer clocks
     if (!awake) begin

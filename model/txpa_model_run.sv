@@ -112,7 +112,7 @@ module txpa_model_run;
     if ($value$plusargs("trace=%s", path)) begin
       dut.trace_fd = $fopen(path, "w");
       if (dut.trace_fd == 0) $fatal(1, "txpa_model_run: cannot write trace %s", path);
-      $fdisplay(dut.trace_fd, "time plate0 plate4 plate8 top0 vload drive0 vdd vss");
+      $fdisplay(dut.trace_fd, "time plate0 plate4 plate8 top0 vload up0 down0 vdd vss");
     end
     mismatch("amp0", "amp0", 1.0);
     mismatch("amp1", "amp1", 1.0);

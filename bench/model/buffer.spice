@@ -1,4 +1,4 @@
-* Input buffer: start-up, duty and power, loaded by the divider
+* Input buffer: start-up, clock lag and power, loaded by the divider
 
 .param tawake=1n c_clock=48f
 .options klu
@@ -62,11 +62,28 @@ end
 let buffer_settle_s = (last_bad + 1) * tc
 echo "buffer_settle_s = $&buffer_settle_s"
 
-* Settled duty and power over the last Fc/3 period
+* clkb's rise after clk's, over the last Fc/3 period
+* The two clocks come from separate chains, so clkb rises about half a period
+* after clk, whatever clk's duty. A failed meas keeps its old value, so each
+* edge is cleared first.
 let t_period = t_end - 3 * tc
-meas tran clk_high integ high_clk from=$&t_period to=$&t_end
-let clk_duty = clk_high / (3 * tc)
-echo "clk_duty = $&clk_duty"
+let lag_sum = 0
+let n = 0
+repeat 3
+  let ta = t_end - (4 - n) * tc
+  let clk_at = -1
+  let clkb_at = -1
+  meas tran clk_at when v(clk)=vh rise=1 from=$&ta
+  meas tran clkb_at when v(clkb)=vh rise=1 from=$&clk_at
+  if (clk_at < ta) or (clkb_at <= clk_at) or (clkb_at > clk_at + tc)
+    echo "buffer: no clkb rise after the clk rise at $&clk_at"
+    quit 1
+  end
+  let lag_sum = lag_sum + clkb_at - clk_at
+  let n = n + 1
+end
+let clkb_lag_s = lag_sum / 3
+echo "clkb_lag_s = $&clkb_lag_s"
 let pbuf = -v(vdd_buf) * i(vbuf)
 meas tran p_buffer_w avg pbuf from=$&t_period to=$&t_end
 echo "p_buffer_w = $&p_buffer_w"

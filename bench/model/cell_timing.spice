@@ -1,6 +1,6 @@
 * One cell at Fc: mux delays, dead time, gate ramps and power
 
-.param fcar=915e6 tper={1/fcar} edge=60p fc_rise_edge=150p fc_fall_edge=95p
+.param fcar=915e6 tper={1/fcar} edge=60p fc_rise_edge=150p fc_fall_edge=95p c_wire_pg=4f c_wire_ng=4f
 .options klu
 
 * Supplies: input buffer, mux and driver apart
@@ -24,7 +24,12 @@ ren drv_en vdd_aux 1k
 rawake awake vdd_aux 1k
 
 * Cell under test, loaded as one of four cells on a primary
+* Both cells carry txpa_core's estimated wires from the mux to the array, which
+* model/characterise.py passes in. The mux's output stage is weak, and 4 fF
+* there delays every gate edge by about 25 ps at ss_hot.
 xmux vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg ng txpa_shsmux
+cwpg pg 0 {c_wire_pg}
+cwng ng 0 {c_wire_ng}
 xdrv vdd_drv 0 pg ng out 0 txpa_driver
 vprobe out plate 0
 cwire plate 0 50f
@@ -40,6 +45,8 @@ rload mid 0 100
 * is the extracted txpa_array with the first cell's two final gates brought
 * out; model/characterise.py writes it from the netlist.
 xmuxh vdd_muxh 0 fc ph sel_fc sel_fc3 drv_en awake pgh ngh txpa_shsmux
+cwpgh pgh 0 {c_wire_pg}
+cwngh ngh 0 {c_wire_ng}
 xarrh vdd_drvh 0 pgh ngh 0 0 0 0 0 0 held held held held 0 0 gph gnh txpa_array_probe
 vheld held 0 {vdd/2}
 

@@ -1,15 +1,19 @@
-* Divider: phase delays and power, loaded by the muxes
+* Divider: phase delays and power, from the input buffer and loaded by the muxes
 
 .param tcar=1.092896e-9
 .options klu
 
-* Clocks as the buffer gives them, from 50 ohm with 40 ps edges
-vclk ck 0 pulse(0 {vdd} 0.1n 40p 40p {tcar/2-40p} {tcar})
-vclkb ckb 0 pulse(0 {vdd} {0.1n+tcar/2} 40p 40p {tcar/2-40p} {tcar})
-rclk ck clk 50
-rclkb ckb clkb 50
+* Clocks from the input buffer itself
+* The divider's delays count from the clock edges, and the buffer's own edges are
+* up to twice as slow as 50 ohm sources give. awake is high from the operating
+* point, as in the core benches, so the buffer starts biased.
+.include bench/carrier.spice
+vbuf vdd_buf 0 {vdd}
+xbuf vdd_buf 0 rf_inp rf_inn vdd_buf clk_out clkb_out txpa_inbuf
+vclk clk_out clk 0
+vclkb clkb_out clkb 0
 
-* Supplies: divider and loads apart
+* Supplies: buffer, divider and loads apart
 vdiv vdd_div 0 {vdd}
 vload vdd_load 0 {vdd}
 
@@ -17,8 +21,9 @@ vload vdd_load 0 {vdd}
 xdiv vdd_div 0 clk clkb vdd_div vdd_div vdd_div vdd_div 0 fc ph0 ph1 ph2 en0 en1 en2 txpa_div3
 
 * Start with the reset synchronisers released
-* The ring corrects itself within two periods; a ring state set by .ic alone
-* leaves the TSPC inner nodes disagreeing with it.
+* The ring corrects itself within four periods of the buffer's first clocks,
+* and a ring state set by .ic alone leaves the TSPC inner nodes disagreeing with
+* it, so the run measures only its last 3.3 periods.
 .ic v(xdiv.s_sa)={vdd} v(xdiv.s_sb)=0 v(xdiv.s_sc)={vdd} v(xdiv.s_sd)=0 v(xdiv.sf)=0
 
 * Clock wires, and the mux inputs: four a phase, twelve on fc
@@ -48,12 +53,12 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp
 set num_threads=1
 save v(vdd_div) v(clk) v(clkb) v(fc) v(ph0) v(ph1) v(ph2) i(vdiv) i(vclk)
 option trtol=15
-tran 10p 6.6n 0 15p
+tran 10p 8.8n 0 15p
 
 let vs = v(vdd_div)[0]
 let vh = vs / 2
 let tc = 1.092896e-9
-let t_end = 6.6e-9
+let t_end = 8.8e-9
 let t_start = t_end - 3.3 * tc
 
 * The last edges of the run, rising ones against the clk rise that launched them
