@@ -321,6 +321,7 @@ def parameters(context, vdd):
                             "ph_fall1_s", "ph_fall2_s", "p_divider_w", "c_clock_f", "fc_rise_edge_s", "fc_fall_edge_s"],
                   context)
     cell = block("cell_timing", ["mux_rise_s", "mux_fall_s", "dead_rise_s", "dead_fall_s", "fc_rise_at_s", "fc_fall_at_s",
+                                 "stretch_up_on", "stretch_up_off", "stretch_down_on", "stretch_down_off",
                                  "mux_w", "driver_w", "pin_w", "pin_a2"], context,
                  {"fc_rise_edge": f"{clock['fc_rise_edge_s']:.6g}", "fc_fall_edge": f"{clock['fc_fall_edge_s']:.6g}",
                   "c_wire_pg": f"{wire_load('cw_pg0_0'):.6g}", "c_wire_ng": f"{wire_load('cw_ng0_0'):.6g}"},
@@ -335,7 +336,8 @@ def parameters(context, vdd):
     params.update({"r_source_ohm": package("rreg"), "l_lead_h": package("lvdd"), "r_lead_ohm": package("rvdd")})
     params.update(combiner())
     params["r_return_ohm"] = array["r_return_ohm"]
-    params.update({key: cell[key] for key in ("mux_rise_s", "mux_fall_s", "dead_rise_s", "dead_fall_s")})
+    params.update({key: cell[key] for key in ("mux_rise_s", "mux_fall_s", "dead_rise_s", "dead_fall_s", "stretch_up_on",
+                                              "stretch_up_off", "stretch_down_on", "stretch_down_off")})
     held = os.path.join(context[3], "blocks", "held_gates.dat")
     params.update(edge_shapes(held, cell["fc_rise_at_s"], cell["fc_fall_at_s"]))
     params.update({key: clock[key] for key in ("fc_rise_s", "fc_fall_s", "ph_rise0_s", "ph_rise1_s", "ph_rise2_s",

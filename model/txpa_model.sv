@@ -14,26 +14,32 @@ module txpa_model #(
 
   // Mux and driver, from its input edge to the middle of the closing gate's
   // edge
-  parameter real MUX_RISE_S    = 529.9e-12,
-  parameter real MUX_FALL_S    = 511.7e-12,
-  parameter real DEAD_RISE_S   = 53.4e-12,
-  parameter real DEAD_FALL_S   = 42.4e-12,
+  parameter real MUX_RISE_S    = 549.5e-12,
+  parameter real MUX_FALL_S    = 531.5e-12,
+  parameter real DEAD_RISE_S   = 62.7e-12,
+  parameter real DEAD_FALL_S   = 52.6e-12,
 
   // Final devices' gate-to-drain share of their gate capacitance
   parameter real MILLER_UP     = 0.25,
   parameter real MILLER_DOWN   = 0.25,
 
+  // Lengthening of each gate edge's delay from fc per fraction of supply lost
+  parameter real STRETCH_DOWN_OFF = 1.33,
+  parameter real STRETCH_DOWN_ON  = 1.72,
+  parameter real STRETCH_UP_OFF   = 1.65,
+  parameter real STRETCH_UP_ON    = 1.47,
+
   // Divider, rising edges from clk and falling edges from clkb
-  parameter real FC_RISE_S     = 304e-12,
-  parameter real FC_FALL_S     = 291e-12,
-  parameter real PH_RISE0_S    = 294.5e-12,
-  parameter real PH_RISE1_S    = 295.3e-12,
-  parameter real PH_RISE2_S    = 295.4e-12,
-  parameter real PH_FALL0_S    = 292.2e-12,
-  parameter real PH_FALL1_S    = 292.2e-12,
-  parameter real PH_FALL2_S    = 292.1e-12,
+  parameter real FC_RISE_S     = 313.1e-12,
+  parameter real FC_FALL_S     = 299.1e-12,
+  parameter real PH_RISE0_S    = 299.3e-12,
+  parameter real PH_RISE1_S    = 300.0e-12,
+  parameter real PH_RISE2_S    = 300.4e-12,
+  parameter real PH_FALL0_S    = 297.8e-12,
+  parameter real PH_FALL1_S    = 298.2e-12,
+  parameter real PH_FALL2_S    = 297.9e-12,
   parameter real ENABLE_S      = 150e-12,
-  parameter real CLKB_LAG_S    = 545e-12,
+  parameter real CLKB_LAG_S    = 545.5e-12,
 
   // Wake-up
   parameter real BUFFER_SETTLE_S = 12.0e-9,
@@ -60,9 +66,9 @@ module txpa_model #(
 
   // Fixed blocks and the drivers' own switching
   parameter real P_BUFFER_W    = 1.05e-3,
-  parameter real P_DIVIDER_W   = 1.31e-3,
-  parameter real E_MUX_J       = 0.399e-12,
-  parameter real E_DRIVER_J    = 1.91e-12,
+  parameter real P_DIVIDER_W   = 1.30e-3,
+  parameter real E_MUX_J       = 0.422e-12,
+  parameter real E_DRIVER_J    = 1.88e-12,
 
   // Integration
   parameter real STEP_S        = 20e-12
@@ -133,6 +139,7 @@ module txpa_model #(
     -73.1e-12, -54.0e-12, -38.6e-12, -25.4e-12, -12.7e-12, 0.0, 12.8e-12, 25.6e-12, 39.8e-12, 60.6e-12, 104.9e-12,
     -60.5e-12, -46.8e-12, -34.6e-12, -23.6e-12, -12.1e-12, 0.0, 12.3e-12, 24.9e-12, 38.5e-12, 56.9e-12, 93.5e-12};
   real miller[2] = '{MILLER_DOWN, MILLER_UP};
+  real stretch[4] = '{STRETCH_DOWN_OFF, STRETCH_DOWN_ON, STRETCH_UP_OFF, STRETCH_UP_ON};
   real c_unit_f = C_UNIT_F;
   real c_plate_f = C_PLATE_F;
   real c_top_f = C_TOP_F;
@@ -243,12 +250,17 @@ module txpa_model #(
           i_down_half_table[n] = value;
           set_param = 1;
         end
-      for (int k = 0; k < 4; k++)
+      for (int k = 0; k < 4; k++) begin
         for (int n = 0; n < LEVELS; n++)
           if (name == $sformatf("edge_%s_%0d", edge_name(k), int'(100.0 * edge_level[n]))) begin
             edge_at[k * LEVELS + n] = value;
             set_param = 1;
           end
+        if (name == $sformatf("stretch_%s", edge_name(k))) begin
+          stretch[k] = value;
+          set_param = 1;
+        end
+      end
     end
   endfunction
 
@@ -272,8 +284,14 @@ module txpa_model #(
   // pulls it back through the final device's gate-to-drain capacitance.
   int  state[PLATES];
   real gate[PLATES][2], gate_new[PLATES][2], gate_target[PLATES][2], gate_span[PLATES][2];
-  real event_time[PLATES][QUEUE];
+  // Each event waits out its delay from the mux input edge that launched it.
+  // event_wait is the delay still to go at the held cell's pace. The mux and
+  // pre-driver run slower by 1 + stretch times the fraction by which the
+  // macro's supply stands below vdd_v, so each plate's next event_time is
+  // projected again at every step from the rails.
+  real event_time[PLATES][QUEUE], event_launch[PLATES][QUEUE], event_wait[PLATES][QUEUE];
   int  event_kind[PLATES][QUEUE];
+  real pace[6];
   int  pending[PLATES];
   bit  x_level[PLATES];
 
@@ -378,8 +396,8 @@ module txpa_model #(
     else level_db = 10.0 * $log10(num / den);
   endfunction
 
-  // Queue one switch event, in time order
-  task automatic queue_event(input int index, input real at, input int kind);
+  // Queue one switch event, launched by a mux input edge, in time order
+  task automatic queue_event(input int index, input real launch, input real at, input int kind);
     int slot;
     if (pending[index] >= QUEUE) begin
       $display("txpa_model: switch event queue of plate %0d overflowed at %0.3f ns", index, at * 1e9);
@@ -388,19 +406,61 @@ module txpa_model #(
     slot = pending[index];
     while (slot > 0 && event_time[index][slot - 1] > at) begin
       event_time[index][slot] = event_time[index][slot - 1];
+      event_launch[index][slot] = event_launch[index][slot - 1];
+      event_wait[index][slot] = event_wait[index][slot - 1];
       event_kind[index][slot] = event_kind[index][slot - 1];
       slot--;
     end
     event_time[index][slot] = at;
+    event_launch[index][slot] = launch;
+    event_wait[index][slot] = at - launch;
     event_kind[index][slot] = kind;
     pending[index]++;
   endtask
 
   // Queue a gate edge by its 50% point
-  task automatic queue_gate(input int index, input real middle, input int kind);
-    queue_event(index, middle - edge_lead(kind), kind);
-    if (kind == UP_ON) queue_event(index, middle, SOURCE_UP);
-    if (kind == DOWN_ON) queue_event(index, middle, SOURCE_DOWN);
+  task automatic queue_gate(input int index, input real launch, input real middle, input int kind);
+    queue_event(index, launch, middle - edge_lead(kind), kind);
+    if (kind == UP_ON) queue_event(index, launch, middle, SOURCE_UP);
+    if (kind == DOWN_ON) queue_event(index, launch, middle, SOURCE_DOWN);
+  endtask
+
+  // Pace of the mux and pre-driver of each event kind at the present supply
+  // A source switches with its closing gate, so it takes that gate's stretch.
+  task automatic set_pace();
+    real deficit;
+    deficit = (vdd_v - (rail_vdd - rail_vss)) / vdd_v;
+    for (int kind = 0; kind < 6; kind++) begin
+      pace[kind] = 1.0 + stretch[kind == SOURCE_UP ? UP_ON : kind == SOURCE_DOWN ? DOWN_ON : kind] * deficit;
+      if (pace[kind] < 0.1) pace[kind] = 0.1;
+    end
+  endtask
+
+  // Project the next event of one plate from its remaining wait at the present pace
+  // Only the first is projected: the events of a plate lie a dead time or an
+  // edge apart, far more than the stretches of different kinds can move them.
+  task automatic project_first(input int index, input real now);
+    if (pending[index] > 0)
+      event_time[index][0] = (event_launch[index][0] > now ? event_launch[index][0] : now)
+                             + event_wait[index][0] * pace[event_kind[index][0]];
+  endtask
+
+  task automatic project_events(input real now);
+    set_pace();
+    for (int index = 0; index < PLATES; index++) project_first(index, now);
+  endtask
+
+  // Take a step of t0 to t1 off every pending wait, at the pace projected at t0
+  task automatic spend_waits(input real t0, input real t1);
+    real from;
+    for (int index = 0; index < PLATES; index++)
+      for (int slot = 0; slot < pending[index]; slot++) begin
+        from = event_launch[index][slot] > t0 ? event_launch[index][slot] : t0;
+        if (t1 > from) begin
+          event_wait[index][slot] -= (t1 - from) / pace[event_kind[index][slot]];
+          if (event_wait[index][slot] < 0.0) event_wait[index][slot] = 0.0;
+        end
+      end
   endtask
 
   function automatic string edge_name(input int kind);
@@ -428,17 +488,18 @@ module txpa_model #(
   // Rising: the pull-down opens, the dead time passes, the pull-up closes.
   task automatic mux_edge(input int index, input real at, input bit rising);
     if (rising) begin
-      queue_gate(index, at + mux_rise_s - dead_rise_s, DOWN_OFF);
-      queue_gate(index, at + mux_rise_s, UP_ON);
+      queue_gate(index, at, at + mux_rise_s - dead_rise_s, DOWN_OFF);
+      queue_gate(index, at, at + mux_rise_s, UP_ON);
     end else begin
-      queue_gate(index, at + mux_fall_s - dead_fall_s, UP_OFF);
-      queue_gate(index, at + mux_fall_s, DOWN_ON);
+      queue_gate(index, at, at + mux_fall_s - dead_fall_s, UP_OFF);
+      queue_gate(index, at, at + mux_fall_s, DOWN_ON);
     end
   endtask
 
   // Gate drive of one side after a step of length h, before the plate's pull
   // The gate follows the held cell's edge from wherever it stands, so a gate
-  // that the plate has pulled back resumes at the held edge's rate there.
+  // that the plate has pulled back resumes at the held edge's rate there. The
+  // edge slows with the supply as the delay before it does.
   function automatic real gate_moved(input int index, input int side, input real h);
     real u, progress, left, rate, reach, tail;
     int  kind, base, n;
@@ -451,7 +512,7 @@ module txpa_model #(
     base = kind * LEVELS;
     progress = rising ? u : 1.0 - u;
     if (progress < 0.0) progress = 0.0;
-    left = h;
+    left = h / pace[kind];
 
     // Walk the held edge's segments
     while (left > 0.0 && progress < 1.0) begin
@@ -493,9 +554,12 @@ module txpa_model #(
         end
         for (slot = 1; slot < pending[index]; slot++) begin
           event_time[index][slot - 1] = event_time[index][slot];
+          event_launch[index][slot - 1] = event_launch[index][slot];
+          event_wait[index][slot - 1] = event_wait[index][slot];
           event_kind[index][slot - 1] = event_kind[index][slot];
         end
         pending[index]--;
+        project_first(index, now);
       end
   endtask
 
@@ -1180,7 +1244,7 @@ module txpa_model #(
         end
 
         // Awake and not driven: the mux holds the plate at vss
-        if (state[i] == FLOAT && pending[i] == 0 && !x_level[i]) queue_gate(i, start + mux_fall_s, DOWN_ON);
+        if (state[i] == FLOAT && pending[i] == 0 && !x_level[i]) queue_gate(i, start, start + mux_fall_s, DOWN_ON);
 
         begin
           bit ph_a_change, ph_b_change;
@@ -1276,7 +1340,8 @@ module txpa_model #(
             same = gate[i][side] == gate[j][side] && gate_target[i][side] == gate_target[j][side]
                    && gate_span[i][side] == gate_span[j][side];
           for (slot = 0; slot < pending[i] && same; slot++)
-            same = event_time[i][slot] == event_time[j][slot] && event_kind[i][slot] == event_kind[j][slot];
+            same = event_time[i][slot] == event_time[j][slot] && event_kind[i][slot] == event_kind[j][slot]
+                   && event_launch[i][slot] == event_launch[j][slot] && event_wait[i][slot] == event_wait[j][slot];
           if (same) begin
             twin[i] = j;
             weight[j]++;
@@ -1308,7 +1373,7 @@ module txpa_model #(
   // cycle whose inputs differ restores the stored state of that cycle, shifted
   // by whole periods, and stepping resumes from it.
   localparam int SNAP_REALS = 1024;
-  localparam int SNAP_TIMES = 256;
+  localparam int SNAP_TIMES = 640;
   localparam int SNAP_INTS = 512;
   localparam real REPEAT_TOLERANCE = 1e-6;
   localparam real TIME_TOLERANCE = 1e-15;
@@ -1364,8 +1429,13 @@ module txpa_model #(
       `CARRY_INT(gated_carry[i])
       for (j = 0; j < QUEUE; j++) begin
         // Unused slots are written as the start, to compare equal
-        if (save && j >= pending[i]) event_time[i][j] = start;
-        `CARRY_TIME(event_time[i][j]) `CARRY_INT(event_kind[i][j])
+        if (save && j >= pending[i]) begin
+          event_time[i][j] = start;
+          event_launch[i][j] = start;
+          event_wait[i][j] = 0.0;
+        end
+        `CARRY_TIME(event_time[i][j]) `CARRY_TIME(event_launch[i][j]) `CARRY_SPAN(event_wait[i][j])
+        `CARRY_INT(event_kind[i][j])
       end
       `CARRY_RECENT(cross_at[i])
     end
@@ -1604,11 +1674,13 @@ module txpa_model #(
           end
           t_next = t + limit;
           if (t_next > stop) t_next = stop;
+          project_events(t);
           due = next_event();
           if (due > t + 1e-16 && due < t_next) t_next = due;
           // Avoid a sliver before the cycle's end
           if (stop - t_next < 0.1 * step_s && stop - t_next > 0.0) t_next = stop;
           network_step(t, t_next);
+          spend_waits(t, t_next);
           t = t_next;
           apply_events(t);
           update_sources();

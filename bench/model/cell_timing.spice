@@ -50,9 +50,21 @@ cwngh ngh 0 {c_wire_ng}
 xarrh vdd_drvh 0 pgh ngh 0 0 0 0 0 0 held held held held 0 0 gph gnh txpa_array_probe
 vheld held 0 {vdd/2}
 
+* A third such cell with its mux and array on a supply 3% low, for the stretch
+* of each gate edge's delay with the supply, which the model follows as its
+* rails move. fc still swings the whole supply, as it does from the clock
+* path's own pins.
+vmuxl vdd_muxl 0 {0.97*vdd}
+vdrvl vdd_drvl 0 {0.97*vdd}
+xmuxl vdd_muxl 0 fc ph sel_fc sel_fc3 drv_en awake pgl ngl txpa_shsmux
+cwpgl pgl 0 {c_wire_pg}
+cwngl ngl 0 {c_wire_ng}
+xarrl vdd_drvl 0 pgl ngl 0 0 0 0 0 0 heldl heldl heldl heldl 0 0 gpl gnl txpa_array_probe
+vheldl heldl 0 {0.97*vdd/2}
+
 .control
 set num_threads=1
-save v(vdd_aux) v(vdd_mux) v(vdd_drv) v(fc) v(out) v(gph) v(gnh) i(vmux) i(vdrv) i(vprobe)
+save v(vdd_aux) v(vdd_mux) v(vdd_drv) v(vdd_drvl) v(fc) v(out) v(gph) v(gnh) v(gpl) v(gnl) i(vmux) i(vdrv) i(vprobe)
 tran 2p 5.74n 0 4p
 
 let vs = v(vdd_aux)[0]
@@ -87,6 +99,28 @@ echo "dead_rise_s = $&dead_rise_s"
 echo "dead_fall_s = $&dead_fall_s"
 echo "fc_rise_at_s = $&fc_rise"
 echo "fc_fall_at_s = $&fc_fall"
+
+* The same edges of the cell on the low supply, as the fractional lengthening of
+* each delay from fc over the fraction of supply lost
+let vs_low = v(vdd_drvl)[0]
+let step = 1 - vs_low / vs
+let vh_low = vs_low / 2
+meas tran gnl_fall when v(gnl)=vh_low fall=1 from=$&fc_rise
+meas tran gpl_fall when v(gpl)=vh_low fall=1 from=$&fc_rise
+meas tran gpl_rise when v(gpl)=vh_low rise=1 from=$&fc_fall
+meas tran gnl_rise when v(gnl)=vh_low rise=1 from=$&fc_fall
+if (gpl_fall <= gp_fall) or (gnl_fall <= gn_fall) or (gpl_rise <= gp_rise) or (gnl_rise <= gn_rise)
+  echo "cell_timing: an edge of the cell on the low supply is missing or early"
+  quit 1
+end
+let stretch_up_on = ((gpl_fall - fc_rise) / (gp_fall - fc_rise) - 1) / step
+let stretch_down_off = ((gnl_fall - fc_rise) / (gn_fall - fc_rise) - 1) / step
+let stretch_up_off = ((gpl_rise - fc_fall) / (gp_rise - fc_fall) - 1) / step
+let stretch_down_on = ((gnl_rise - fc_fall) / (gn_rise - fc_fall) - 1) / step
+echo "stretch_up_on = $&stretch_up_on"
+echo "stretch_down_off = $&stretch_down_off"
+echo "stretch_up_off = $&stretch_up_off"
+echo "stretch_down_on = $&stretch_down_on"
 
 * The held cell's gates over the last two periods, for the shape of each edge
 let gate_up = (vs - v(gph)) / vs
