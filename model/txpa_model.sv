@@ -426,14 +426,17 @@ module txpa_model #(
   endtask
 
   // Pace of the mux and pre-driver of each event kind at the present supply
-  // A source switches with its closing gate, so it takes that gate's stretch.
+  // The open-circuit sources keep the held cell's schedule, so that the source
+  // figures carry the banks' own errors and no rail bounce.
   task automatic set_pace();
     real deficit;
     deficit = (vdd_v - (rail_vdd - rail_vss)) / vdd_v;
-    for (int kind = 0; kind < 6; kind++) begin
-      pace[kind] = 1.0 + stretch[kind == SOURCE_UP ? UP_ON : kind == SOURCE_DOWN ? DOWN_ON : kind] * deficit;
+    for (int kind = 0; kind < 4; kind++) begin
+      pace[kind] = 1.0 + stretch[kind] * deficit;
       if (pace[kind] < 0.1) pace[kind] = 0.1;
     end
+    pace[SOURCE_DOWN] = 1.0;
+    pace[SOURCE_UP] = 1.0;
   endtask
 
   // Project the next event of one plate from its remaining wait at the present pace
