@@ -32,9 +32,9 @@ T {sel_fc3} -75 104 0 0 0.2 0.2 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=drv_en dir=in}
 L 7 -100 130 -80 130 {}
 T {drv_en} -75 124 0 0 0.2 0.2 {}
-B 5 -102.5 147.5 -97.5 152.5 {name=awake dir=in}
+B 5 -102.5 147.5 -97.5 152.5 {name=hold dir=in}
 L 7 -100 150 -80 150 {}
-T {awake} -75 144 0 0 0.2 0.2 {}
+T {hold} -75 144 0 0 0.2 0.2 {}
 B 5 97.5 7.5 102.5 12.5 {name=pg dir=out}
 L 7 80 10 100 10 {}
 T {pg} 75 4 0 1 0.2 0.2 {}

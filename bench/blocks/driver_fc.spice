@@ -26,18 +26,18 @@ rsel3 sel_fc3 0 1k
 rlow3 sel_off 0 1k
 rhigh3 sel_on vdd_aux 1k
 ren drv_en vdd_aux 1k
-rawake awake vdd_aux 1k
+rhold hold vdd_aux 1k
 
 * positions 0 and 1 at Fc
-xmux0 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg0 ng0 txpa_shsmux
+xmux0 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en hold pg0 ng0 txpa_shsmux
 xdrv0 vdd 0 pg0 ng0 out0 0 txpa_driver
-xmux1 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg1 ng1 txpa_shsmux
+xmux1 vdd_mux 0 fc ph sel_fc sel_fc3 drv_en hold pg1 ng1 txpa_shsmux
 xdrv1 vdd 0 pg1 ng1 out1 0 txpa_driver
 
 * positions 2 and 3 at Fc/3
-xmux2 vdd_mux3 0 fc ph sel_off sel_on drv_en awake pg2 ng2 txpa_shsmux
+xmux2 vdd_mux3 0 fc ph sel_off sel_on drv_en hold pg2 ng2 txpa_shsmux
 xdrv2 vdd_mux3 0 pg2 ng2 out2 0 txpa_driver
-xmux3 vdd_mux3 0 fc ph sel_off sel_on drv_en awake pg3 ng3 txpa_shsmux
+xmux3 vdd_mux3 0 fc ph sel_off sel_on drv_en hold pg3 ng3 txpa_shsmux
 xdrv3 vdd_mux3 0 pg3 ng3 out3 0 txpa_driver
 
 * bottom-plate wire estimates and the bank
@@ -55,10 +55,10 @@ rprim mid 0 25
 * static cells for the on-resistance, 1 mA near vds = 0
 rhigh in_high vdd_aux 1k
 rlow in_low 0 1k
-xmuxh vdd_stat 0 in_high in_low sel_fc sel_fc3 drv_en awake pgh ngh txpa_shsmux
+xmuxh vdd_stat 0 in_high in_low sel_fc sel_fc3 drv_en hold pgh ngh txpa_shsmux
 xdrvh vdd_stat 0 pgh ngh outh 0 txpa_driver
 ih outh 0 1m
-xmuxl vdd_stat 0 in_low in_low sel_fc sel_fc3 drv_en awake pgl ngl txpa_shsmux
+xmuxl vdd_stat 0 in_low in_low sel_fc sel_fc3 drv_en hold pgl ngl txpa_shsmux
 xdrvl vdd_stat 0 pgl ngl outl 0 txpa_driver
 il 0 outl 1m
 

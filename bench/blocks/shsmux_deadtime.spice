@@ -1,4 +1,4 @@
-shsmux_deadtime: non-overlap of the final-stage gates, drive hold and power-down of one cell
+shsmux_deadtime: non-overlap of the final-stage gates, drive enable and hold of one cell
 
 .param fc_hz=915e6 tper={1/fc_hz} edge=60p
 
@@ -15,18 +15,18 @@ xpp ph ph_src vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as
 xpn ph ph_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * controls from standard-cell outputs through 1 kohm with 0.2 ns edges
-* Fc until 11 ns, drive hold 11 to 17 ns, power-down with Fc/3 selected from 17 ns
+* Fc until 11 ns, drv_en low 11 to 17 ns, hold low with Fc/3 selected from 17 ns
 vsel sel_src 0 pwl(0 {vdd} 17n {vdd} 17.2n 0)
 vsel3 sel3_src 0 pwl(0 0 17n 0 17.2n {vdd})
 ven en_src 0 pwl(0 {vdd} 11n {vdd} 11.2n 0 17n 0 17.2n {vdd})
-vawake awake_src 0 pwl(0 {vdd} 17n {vdd} 17.2n 0)
+vhold hold_src 0 pwl(0 {vdd} 17n {vdd} 17.2n 0)
 rsel sel_src sel_fc 1k
 rsel3 sel3_src sel_fc3 1k
 ren en_src drv_en 1k
-rawake awake_src awake 1k
+rhold hold_src hold 1k
 
 * cell under test
-xmux vdd 0 fc ph sel_fc sel_fc3 drv_en awake pg ng txpa_shsmux
+xmux vdd 0 fc ph sel_fc sel_fc3 drv_en hold pg ng txpa_shsmux
 xdrv vdd 0 pg ng out 0 txpa_driver
 
 * one cell's load: wire estimate, 2.0 pF unit, 4 x 3.8 nH and 4 x 25 ohm
@@ -70,34 +70,34 @@ let dead_rise_ps = (tgp_fall - tgn_fall) * 1e12
 let dead_fall_ps = (tgn_rise - tgp_rise) * 1e12
 print dead_rise_ps dead_fall_ps
 
-* drive hold: output at vss, final NMOS on, final PMOS off
-let vout_hold = -1
-let vgn_hold = -1
-let vgp_hold = -1
-meas tran vout_hold max v(out) from=14n to=17n
-meas tran vgn_hold min v(xdrv.gn) from=13n to=17n
-meas tran vgp_hold min v(xdrv.gp) from=13n to=17n
-let hold_vss_ok = 0
-if vout_hold < 0.05
-  if vgn_hold > 0.9 * vsupply
-    if vgp_hold > 0.9 * vsupply
-      let hold_vss_ok = 1
+* drv_en low: output at vss, final NMOS on, final PMOS off
+let vout_en_low = -1
+let vgn_en_low = -1
+let vgp_en_low = -1
+meas tran vout_en_low max v(out) from=14n to=17n
+meas tran vgn_en_low min v(xdrv.gn) from=13n to=17n
+meas tran vgp_en_low min v(xdrv.gp) from=13n to=17n
+let en_low_vss_ok = 0
+if vout_en_low < 0.05
+  if vgn_en_low > 0.9 * vsupply
+    if vgp_en_low > 0.9 * vsupply
+      let en_low_vss_ok = 1
     end
   end
 end
 
-* power-down: both final gates off whatever the selection and drv_en
+* hold low: both final gates off whatever the selection and drv_en
 let vgp_off = -1
 let vgn_off = -1
 meas tran vgp_off min v(xdrv.gp) from=18n to=24n
 meas tran vgn_off max v(xdrv.gn) from=18n to=24n
-let awake_off_ok = 0
+let hold_off_ok = 0
 if vgp_off > 0.9 * vsupply
   if vgn_off < 0.1 * vsupply
-    let awake_off_ok = 1
+    let hold_off_ok = 1
   end
 end
-print hold_vss_ok awake_off_ok vout_hold vgp_off vgn_off
+print en_low_vss_ok hold_off_ok vout_en_low vgp_off vgn_off
 print failures
 .endc
 

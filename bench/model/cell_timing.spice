@@ -21,13 +21,13 @@ xbm ph vdd_aux 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 rsel sel_fc vdd_aux 1k
 rsel3 sel_fc3 0 1k
 ren drv_en vdd_aux 1k
-rawake awake vdd_aux 1k
+rhold hold vdd_aux 1k
 
 * Cell under test, loaded as one of four cells on a primary
 * Both cells carry txpa_core's estimated wires from the mux to the array, which
 * model/characterise.py passes in. The mux's output stage is weak, and 4 fF
 * there delays every gate edge by about 25 ps at ss_hot.
-xmux vdd_mux 0 fc ph sel_fc sel_fc3 drv_en awake pg ng txpa_shsmux
+xmux vdd_mux 0 fc ph sel_fc sel_fc3 drv_en hold pg ng txpa_shsmux
 cwpg pg 0 {c_wire_pg}
 cwng ng 0 {c_wire_ng}
 xdrv vdd_drv 0 pg ng out 0 txpa_driver
@@ -44,7 +44,7 @@ rload mid 0 100
 * pull through the final devices' gate-to-drain capacitance. txpa_array_probe
 * is the extracted txpa_array with the first cell's two final gates brought
 * out; model/characterise.py writes it from the netlist.
-xmuxh vdd_muxh 0 fc ph sel_fc sel_fc3 drv_en awake pgh ngh txpa_shsmux
+xmuxh vdd_muxh 0 fc ph sel_fc sel_fc3 drv_en hold pgh ngh txpa_shsmux
 cwpgh pgh 0 {c_wire_pg}
 cwngh ngh 0 {c_wire_ng}
 xarrh vdd_drvh 0 pgh ngh 0 0 0 0 0 0 held held held held 0 0 gph gnh txpa_array_probe
@@ -56,7 +56,7 @@ vheld held 0 {vdd/2}
 * path's own pins.
 vmuxl vdd_muxl 0 {0.97*vdd}
 vdrvl vdd_drvl 0 {0.97*vdd}
-xmuxl vdd_muxl 0 fc ph sel_fc sel_fc3 drv_en awake pgl ngl txpa_shsmux
+xmuxl vdd_muxl 0 fc ph sel_fc sel_fc3 drv_en hold pgl ngl txpa_shsmux
 cwpgl pgl 0 {c_wire_pg}
 cwngl ngl 0 {c_wire_ng}
 xarrl vdd_drvl 0 pgl ngl 0 0 0 0 0 0 heldl heldl heldl heldl 0 0 gpl gnl txpa_array_probe

@@ -5,7 +5,8 @@ Icarus Verilog (`iverilog -g2012`) and makes its own 915 MHz time base. Each of 
 plates is driven by a pull-up and a pull-down device, with the mux's delays and dead time between
 their gates. Each gate is a state that its pre-driver moves along the characterised gate edge,
 slow tail included, while the plate's own slew pulls it back through the final device's
-gate-to-drain capacitance. The devices follow tables of conductance and of current at half and
+gate-to-drain capacitance. The mux's delay and the pre-driver's edge both run slower while the
+macro's supply stands below its nominal value, as the characterised cell's do. The devices follow tables of conductance and of current at half and
 at the whole supply against gate drive, interpolated in their logarithm, so an edge stalls and
 saturates as the final stage does and a device near its threshold loses current with its drain
 voltage. The
@@ -94,9 +95,9 @@ It prints `error_db`, the two outputs beside each other and every parameter.
 | deck | block and load | parameters |
 |---|---|---|
 | array_ac | extracted txpa_array, static and at Fc; the final stages' devices as drawn | r_up_ohm, r_down_ohm, c_unit_f, c_plate_f, c_top_f (with the core's wire load), c_rail_f, the device tables, miller_up and miller_down, the core's decoupling branch (c_decap_f, r_decap_ohm) and one return strap (r_return_ohm) |
-| clock | txpa_div3 from 50 ohm clocks, loaded by the mux inputs | fc_rise_s, fc_fall_s, ph_rise0_s to ph_fall2_s, p_divider_w, the divider's clock load, fc's 10 to 90% edges for cell_timing |
-| cell_timing | txpa_shsmux into txpa_driver with fc's edges from the clock deck, loaded by one unit and a quarter of a primary, beside a second mux driving the first cell of the extracted txpa_array with every plate held at mid-rail | from the held cell: mux_rise_s, mux_fall_s, dead_rise_s, dead_fall_s, the four gate edges (edge_up_on_2 to edge_down_off_98); from the loaded cell: e_mux_j, e_driver_j |
-| buffer | txpa_inbuf from the carrier, loaded by the divider's clock charge | buffer_settle_s, clk_duty, p_buffer_w |
+| clock | txpa_div3 fed by txpa_inbuf from the carrier, awake from the operating point, loaded by the mux inputs | fc_rise_s, fc_fall_s, ph_rise0_s to ph_fall2_s, p_divider_w, the divider's clock load, fc's 10 to 90% edges for cell_timing |
+| cell_timing | txpa_shsmux into txpa_driver with fc's edges from the clock deck, loaded by one unit and a quarter of a primary, beside a second mux driving the first cell of the extracted txpa_array with every plate held at mid-rail, and a third such pair on a supply 3% low; every mux output carries the core's wire to its array | from the held cell: mux_rise_s, mux_fall_s, dead_rise_s, dead_fall_s, the four gate edges (edge_up_on_2 to edge_down_off_98); from the cell on the low supply: stretch_up_on, stretch_up_off, stretch_down_on, stretch_down_off; from the loaded cell: e_mux_j, e_driver_j |
+| buffer | txpa_inbuf from the carrier, loaded by the divider's clock charge | buffer_settle_s, clkb_lag_s, p_buffer_w |
 
 The gate edges are taken from the held cell, so they carry no pull from the plate, and the model
 adds that pull itself. Each edge is kept as the time at which it has gone 2, 10, 20 ... 90 and
@@ -110,6 +111,28 @@ peak run) and the delays from fc to the gates by 80 to 100 ps. The deck reaches 
 gates through `txpa_array_probe`, a copy of the extracted txpa_array that `characterise.py`
 writes with those two nodes as extra ports, so the bench needs the extracted array. The loaded
 cell, which gives only the energies, stays on the schematic driver.
+
+The mux's output stage is weak, so every mux of cell_timing drives its array through the core's
+estimated wire (4 fF on each of pg and ng), which `characterise.py` reads from `txpa_core`. At
+ss_hot the wires delay the held cell's gate edges by 13 to 27 ps.
+
+The macro's supply moves with the carrier. In the transistor peak run at ss_hot it stands at
+1.57 V while the PMOS turns off and at 1.65 V while it turns on, and the mux and pre-driver are
+as slow at the low end as a 3% lower supply makes them. The held cell gives every delay on the
+nominal supply, and the cell on the low supply gives each delay's stretch, the fraction by which
+it lengthens per fraction of supply lost (1.3 to 1.7 at tt, 1.8 to 2.7 at ss_cold). Each queued
+gate edge waits out its delay from the mux input edge that launched it at a pace of 1 + stretch
+times the fraction by which the macro's supply stands below `vdd_v`, and the edge then moves at
+the same pace. With the peak run's rails on the held cell, the turn-off of the PMOS and the
+turn-on of the NMOS come 14 and 17 ps later and the other two edges within 1.2 ps. In the model
+the stretch moves the first two by 10 and 9 ps and the other two 6 and 2 ps earlier.
+
+The divider's delays count from the clock edges, so the clock deck feeds it from the buffer
+itself. The buffer's clk rises in 79 ps (10 to 90%) at ss_hot, twice as slowly as the 50 ohm
+sources did. The two clocks come from separate chains, so clkb rises about half a period after
+clk whatever clk's duty, and the buffer deck gives that lag as `clkb_lag_s`. clk's own duty is
+still moving at the end of the buffer deck (48.0% at 25 ns at ss_hot, against 50.1% in the peak
+run), but the lag has settled within 5 ps of the peak run's.
 
 The device tables hold, for each tenth of gate drive, the conductance at 50 mV and the current at
 half and at the whole supply. Between the tenths each is interpolated in its logarithm, since the
