@@ -615,3 +615,36 @@ flows out of them. Three attempts were recorded, figures from peak at ss_cold
   ``signoff/txpa.toml`` at ee63f0a against the project's 125.
 
 Both rows stay open in ``signoff/pending``.
+
+The mux drew most of the fixed power
+------------------------------------
+The buffer, the divider and the twelve muxes drew 6.6 mW at tt against the plan's
+4 mW, the muxes 4.4 of it (0.364 mW a cell at Fc, driver_fc at tt, schematic). Each
+mux switched 42 devices at Fc, several of them sized for edges that the driver's own
+pre-driver already sets. The mux was redrawn with 39 devices:
+
+* each input reaches ``mux_n`` through its own select pair and an enable device of its
+  own, so an unselected input never moves ``mux_n`` (a shared enable let ph move the fc
+  edges by 3 ps);
+* a delay chain gives ``mux``, ``mux_n2`` one stage later for the NMOS side, and
+  ``late`` and ``late_n`` two stages behind;
+* pg is the AND of ``mux``, ``late`` and ``hold``, and ng the AND of ``mux_n2``,
+  ``late_n`` and ``hold``, as three-input NANDs with an inverter. Each gate turns its
+  final device off with the early input and on only after the late one, and the
+  ``hold`` device sits at the grounded end of the stack, where it never switches with
+  data;
+* the input ``awake`` is now ``hold``, because the core drives it from ``div_rst_n``:
+  it holds both final devices off until the divider runs, while the bleed devices
+  bring the plates down (entry "awake stepped every bottom plate at once" above).
+
+At tt one cell at Fc draws 0.258 mW (0.212 at ss_hot, 0.200 at ss_cold, 0.327 at
+ff_hot; driver_fc at commit 7618461, schematic), so the fixed blocks draw about
+5.3 mW against 4 mW. The final gates' edges at tt are within 1.5 ps of the old mux's
+(gp 117.1 and 102.3 ps, gn 165.8 and 114.0 ps, 10 to 90%), the dead times span 18.1
+to 71.8 ps over the four corners against 18.1 to 75.0 ps (shsmux_deadtime), and the
+driver's Fc duty at the plate moved from 47.0 to 48.2% at tt (47.9 to 48.7% over the
+four corners, against 44.5 to 47.9% before). The plate's extremes in the same bench moved by
+at most 12 mV. The planted mux fault was drawn again on the new netlist: its NAND takes
+``mux`` in place of ``late``. Reaching 4 mW would leave about 0.15 mW a mux, and the
+2Fc/3 mode adds a third input to every mux, so the rest stays open in
+``signoff/pending`` until that mux is drawn.

@@ -302,23 +302,24 @@ are in the results table above.
 
 | item | budget | measured | from |
 |---|---|---|---|
-| mux, one cell at Fc | | 0.364 mW | driver_fc (one bank, two cells at Fc, two at Fc/3) |
+| mux, one cell at Fc | | 0.258 mW | driver_fc (one bank, two cells at Fc, two at Fc/3) |
 | input buffer | | 1.00 mW | inbuf_start |
 | divider, with the enable retimers | | 1.23 mW | inbuf_start |
-| buffer, divider and twelve muxes | 4 mW | 6.6 mW | the three above |
+| buffer, divider and twelve muxes | 4 mW | 5.3 mW | the three above |
 | power-down current at ff_hot | 20 uA | see pd_current above | pd bench |
 
-The fixed blocks are 2.6 mW over their first-cut share, most of it in the twelve muxes.
-The mux dead time spans 18 to 75 ps over the corners against 30 to 60 ps (rising and
-falling gaps of 27.9 and 40.0 ps at tt, 45.0 and 75.0 at ss_hot, 41.2 and 73.1 at
-ss_cold, 18.1 and 23.0 at ff_hot), and the driver's Fc duty at the plate is 44.5 to
-47.9% against 48 to 52%. A gate-delay skew follows the ss-to-ff delay ratio of 2 to
-3.5, which is wider than the 2:1 window, and an RC delay tried in its place was no
-better (design notes). The duty follows a plate that falls more slowly than it rises,
-and centring it would speed up the plate's edges, which raises the held-plate
-excursion. These three budgets stay open in `signoff/pending`, with why not in the
-design notes. The Fc/3 efficiency row that they protect is met with the extracted
-array, 1.27 points above its limit at ss_hot, and the mux is the first lever.
+The mux figure is from `signoff sim signoff/txpa.toml driver_fc --corner tt` at commit
+7618461, the buffer and divider figures from inbuf_start in the clean-clone run at
+5fba7c8. The fixed blocks are 1.3 mW over their first-cut share. The mux was redrawn
+with 39 devices instead of 42 and draws 0.258 mW a cell at Fc against 0.364 (design
+notes); the rest of the 4 mW would leave about 0.15 mW a mux, and the 2Fc/3 mode gives
+every mux a third input, so it stays open until that mux is drawn. The mux dead time
+spans 18.1 to 71.8 ps over the corners against 30 to 60 ps (rising and falling gaps of
+28.1 and 38.9 ps at tt, 47.4 and 71.8 at ss_hot, 30.0 and 62.6 at ss_cold, 18.1 and 24.7
+at ff_hot), and the driver's Fc duty at the plate is 47.9 to 48.7% against 48 to 52%
+(48.2% at tt, 47.9% at ss_hot). A gate-delay skew follows the ss-to-ff delay ratio of
+2 to 3.5, which is wider than the 2:1 window, and an RC delay tried in its place was no
+better (design notes). These three budgets stay open in `signoff/pending`.
 
 ## Real-number model
 

@@ -202,6 +202,16 @@ Each attempt so far, at tt and ss_cold:
 | the held edges followed segment by segment with their tails, device tables interpolated in their logarithm with the current at half supply, and fc into the mux with the divider's own edges | 0.065 | 0.400 |
 | the same with the held cell on the extracted array | 0.068 | 0.174 |
 | the same with each primary closed on the macro's vss through its return strap, as the core now does | 0.086 | 0.051 |
+| the mux and pre-driver slowed by the macro's supply as it dips, clkb's lag from the buffer, the divider deck fed by the buffer, the muxes loaded with the core's wires; 1.45 pF units, the new combiner and the 39-device mux | 0.116 | 0.220 |
+
+The last two rows are on different circuits. With the 1.45 pF units and the new combiner the
+model of the row before read 0.113, 0.504, 0.198 and 0.057 dB at tt, ss_hot, ss_cold and
+ff_hot (clean-clone CI run at ee63f0a), 0.004 dB over the row's 0.5 dB at ss_hot, where the
+model read 15.18 dBm against the transistors' 15.68 dBm: the mux and pre-driver slow down while the macro's supply dips at
+each edge, which the held cell on its ideal rails did not show. With the supply stretch and
+the buffer-fed clock the model read 0.119, 0.405, 0.364 and 0.060 dB on the old mux
+(`signoff sim signoff/txpa.toml model` at commit 1b66c72), and 0.116, 0.357, 0.220 and
+0.060 dB with the 39-device mux (`signoff run signoff/txpa.toml` at commit 7618461).
 
 ## Combiner and bank sweep
 
