@@ -57,12 +57,14 @@ model-agreement: $(MODEL_CORNERS:%=$(RECORDS_RUNS)/model_%.log)
 
 # Characterise a copy of the tree at tt, then the same copy with the mux fault
 # Both runs take one snapshot, so that only the fault tells them apart. Only the
-# build's netlists, layout, sequencer and model go into the copy.
-model-fault: $(NETLISTS) build/layout/txpa_array.spice build/seq/txpa_seq.spice
+# build's netlists, layout, sequencer, model and the benches' compiled step
+# bound go into the copy.
+model-fault: $(NETLISTS) build/layout/txpa_array.spice build/seq/txpa_seq.spice osdi
 	rm -rf $(FAULT_TREE)
 	mkdir -p $(FAULT_TREE)
 	rsync -a --exclude /.git --include '/build/' --include '/build/netlist/***' --include '/build/layout/***' \
-	  --include '/build/seq/***' --include '/build/model/***' --exclude '/build/*' ./ $(FAULT_TREE)/
+	  --include '/build/seq/***' --include '/build/model/***' --include '/build/osdi/***' --exclude '/build/*' \
+	  ./ $(FAULT_TREE)/
 	cd $(FAULT_TREE) && $(MAKE) netlist model-build
 	cd $(FAULT_TREE) && signoff sim signoff/txpa.toml model --corner tt --out $(RECORDS_RUNS)/model_clean
 	cd $(FAULT_TREE) && patch -p1 < $(FAULT_PATCH) && $(MAKE) netlist

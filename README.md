@@ -194,8 +194,9 @@ CI's time was cut by changing the runs, never the corners, samples or rows:
   moved the bank residue of mixed at ss_cold sample 1 from -46.3 to -49.9 dBc, and a
   20 ps cap in inbuf_start moved its settling time by two carrier periods, so neither
   is used.
-- The wake-up and power-down runs take trtol 50 instead of 15, which rejects fewer
-  steps. `doc/cpu_cuts.csv` and the design notes hold every cut that was measured.
+- The power-down runs take trtol 50 instead of 15, which rejects fewer steps. In the
+  wake-up run trtol 50 moved a resolved bank residue by 12 dB, so it keeps 15.
+  `doc/cpu_cuts.csv` and the design notes hold every cut that was measured.
 
 Each change was compared at tt and at the worst corner and sample of the last CI run,
 against bounds of 0.2 dB for power and for spurs above -45 dBc, 1 dB below -45 dBc,
@@ -269,8 +270,9 @@ clock path had its own pins), so they were taken out.
 eight MIM halves with each bottom plate straight to its driver, the decoupling, the
 vdd and vss straps, substrate taps and a guard ring around the final stages. The three
 banks use the same cell, so they match by construction, and the four units are
-identical in shape and surroundings, with dummies at the ends. The bank is 248.5 um by
-69.1 um (17,170 um2). `make layout` draws it, extracts it with capacitance only and
+identical in shape and surroundings, with dummies at the ends. The bank is 265.96 um by
+65.79 um (17,498 um2). Each driver also carries the 2 um by 1 um bleed NMOS beside its
+final NMOS, its gate on a met1 rail along the lower edge. `make layout` draws it, extracts it with capacitance only and
 merges each device's parallel fingers (`layout/merge_fingers.py`), because signoff's
 own extraction gives one device for every finger and made a whole-circuit run three
 times slower. `signoff/txpa_array.toml` holds DRC in Magic and KLayout, LVS against
@@ -286,9 +288,11 @@ cells drive the primary's 25 ohm through 3.11 ohm instead of 3.0 ohm, and the pe
 output falls by about 0.03 dB. This too is a hand estimate. Each met5 strap carries one
 unit's current, 4.6 mA mean and 11.4 mA peak, 1.1 mA/um against the kit's 10.2 mA/um.
 
-Magic's extraction adds about 44 fF of met4-over-met3 capacitance inside each MIM half
-on top of the cap_mim_m3_1 model, so every extracted run counts the bank about 4.4% high
-(see `signoff/pending`).
+Magic's extraction adds about 32 fF of met4-over-met3 capacitance inside each 18.91 um MIM
+half on top of the cap_mim_m3_1 model (seen on a lone half drawn by `layout/mim_lone.tcl`),
+so every extracted run counts the bank about 4.4% high. `layout/strip_mim.py` writes the
+extraction with that coupling taken off, and the array bench runs both and prints
+pout_nomim_dbm beside array_pout (see `signoff/pending`, where the tool item stays open).
 
 The three phase routes from the divider to the muxes are not drawn yet. They carry an
 equal 25 fF estimate in `txpa_core`, and a 20 fF difference moves a phase by about 9 ps,
@@ -438,14 +442,21 @@ a065059 and 5fba7c8 each was caught.
 | ref_clk | input | 50 MHz reference clock |
 | pd | input | power-down, active high, asynchronous |
 | mode[7:0] | input | mode[2p+1:2p] sets position p: 00 off, 01 Fc, 10 Fc/3, 11 off; synchronous to ref_clk |
-| txo0, txo1, txo2 | output | bank outputs to the three primaries; they swing about 2 V either side of vss, so their pads need clamps that stay off in that range |
+| txo0, txo1, txo2 | output | bank outputs to the three primaries; they swing up to 3.4 V either side of vss at peak at ff_hot, so their pads need clamps that stay off in that range (datasheet, Pins) |
+| rtn0, rtn1, rtn2 | return | the other end of each primary, joined on chip to the array's vss through a 20 um by 40 um met5 strap, so that each bank's RF current closes beside its txo pin and not through the macro's vss lead |
 | ready | output | high while the drivers are enabled with the current code |
 
 A code gives the carrier amplitude (n_Fc + n_Fc3/3)/4 of full scale. When pd falls,
 `awake` rises at once and the input buffer settles while pd passes the sequencer's
 two-flop synchroniser; the sequencer then releases the divider ring and its retimers
 together, each synchronised on its own clock edge inside the divider, and raises
-`drv_en` one reference cycle later, 80 ns after pd falls at the worst alignment. The
+`drv_en` one reference cycle later, 80 ns after pd falls at the worst alignment. In
+power-down the bottom plates float up to vdd. From pd's release until the divider
+runs, the sequencer's `bleed` output turns on a small NMOS (2 um by 1 um) on every
+plate, which brings the twelve plates down over about 12 ns, slowly enough that the
+series-resonant combiner hardly passes the step; the muxes' `hold` input, driven by
+`div_rst_n`, keeps both final devices off until then, and the final NMOS takes each
+plate as the divider starts. The
 divider passes `drv_en` to each bank through two flops clocked on the falling edge of
 that bank's Fc/3 phase, so every cell starts, and stops, with a whole pulse, one to two
 Fc/3 periods after `drv_en` rises and within one period after it falls. pd clears

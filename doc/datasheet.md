@@ -3,7 +3,7 @@
 daybreak_txpa is a transmit power amplifier macro for a 915 MHz IoT radio on SKY130,
 built from 1.8 V devices only. Three banks of four switched-capacitor cells drive the
 three primaries of an off-chip series transformer combiner into a 50 ohm load. Each
-cell switches the bottom plate of its 2.0 pF MIM unit with the carrier (Fc), with a
+cell switches the bottom plate of its 1.45 pF MIM unit with the carrier (Fc), with a
 50%-duty square wave at Fc/3, or holds it at vss. The third harmonic of the Fc/3 wave
 is the carrier at one third of full amplitude, so every code between full power and
 off is made by selecting Fc, Fc/3 or off for each of four cell positions, without
@@ -33,16 +33,31 @@ transistor level, with the sequencer's synthesised gate netlist as kit transisto
 | pd | input | power-down, active high, asynchronous |
 | mode[7:0] | input | mode[2p+1:2p] sets position p: 00 off, 01 Fc, 10 Fc/3, 11 off; synchronous to ref_clk |
 | txo0, txo1, txo2 | output | bank outputs to the three primaries |
+| rtn0, rtn1, rtn2 | return | the other end of each primary, joined on chip to the array's vss through a 20 um by 40 um met5 strap |
 | ready | output | high while the drivers run with the current code |
 
-The txo pins swing about 2 V either side of vss: at peak, 1.73 V either way in steady
-state at ff_hot and 2.0 V in the first periods after the enable, 1.48 V and 1.70 V at
-tt (extracted array, rest schematic; a run of the peak core deck at commit c46d869 with
-the txo pins saved, which is not part of sign-off). They also step down at every
-wake-up, when the bottom plates that floated up to vdd in power-down are pulled to vss
-(to about -1.8 V in the design review of the first landing; not measured again here).
-A pad that carries them must have clamps that stay off over that whole range:
-an n+ diode to vss, for example, would conduct on every cycle.
+Each primary runs from txo_k to rtn_k, so its RF current closes beside its own pin and
+not through the macro's vss lead. Every figure assumes the package of
+`bench/package.spice` and `bench/combiner.spice`: each of txo_k and rtn_k is one bond
+wire, both of them counted in the primary's 4.69 nH, and two bond wires in parallel in
+each of vdd, vss, vddc and vssc (0.5 nH and 0.05 ohm a lead). At peak the macro's vss
+moves by -0.036 to +0.045 V against the board at tt and by -0.031 to +0.050 V at
+ff_hot (vss_min_v and vss_max_v of the peak bench).
+
+The txo pins swing well either side of vss. Over the whole of each run, turn-on
+included, at ff_hot (extracted array, rest schematic, mismatch samples included):
+
+| mode | txo highest | txo lowest |
+|---|---|---|
+| all cells at Fc (peak) | +3.42 V | -3.23 V |
+| all cells at Fc/3 (fc3) | +1.84 V | -2.12 V |
+| two at Fc, two at Fc/3 (mixed) | +2.66 V | -2.52 V |
+
+(txo_max_v and txo_min_v of the peak, fc3 and mixed benches, `signoff run
+signoff/txpa.toml` at commit 7618461; at tt +3.21 and -3.07 V at peak.) The 2Fc/3 mode
+is not built yet, and its range is not given. A pad that carries txo must have clamps
+that stay off over the whole range: an n+ diode to vss, for example, would conduct on
+every cycle.
 
 ## Operating conditions
 
@@ -164,10 +179,19 @@ releases the divider on the third ref_clk edge and raises `drv_en` on the fourth
 each bank starts on the second fall of its own phase after that. The output is within
 0.5 dB of its final level and the bank phases within 5 degrees of 120 90.7 to 92.9 ns after
 pd's release (row wake, limit 250 ns), at the worst alignment of pd and ref_clk. The
-first periods after the enable overshoot the macro's rails by up to 0.33 V (row
-turnon_wake, open in signoff/pending). The plot shows the wake-up at tt with positions
-0 and 1 at Fc and 2 and 3 at Fc/3: the step at the load at 3 ns is the bottom plates
-being pulled from vdd to vss as `awake` rises.
+bottom plates, which float up to vdd in power-down, are brought down before the
+drivers start: from pd's release until the divider runs, the sequencer's `bleed`
+output turns on a 2 um by 1 um NMOS on every plate, which takes them down over about
+12 ns, and the muxes' `hold` input keeps both final devices off until the divider is
+released. The load's peak voltage from pd's release until `drv_en` rises is 32 to
+37 mV over the four corners (row burst, limit 0.1 V), against 1.37 V at tt when one
+edge of `awake` pulled all twelve plates down at once. The first periods after the
+enable overshoot the macro's rails by up to 0.28 V (ss_cold, row turnon_wake). With
+all cells at Fc or all at Fc/3 the turn-on overshoot is larger, up to 0.45 and 0.75 V
+at ss_cold (rows turnon_peak and turnon_fc3, open in signoff/pending). The figures of
+this paragraph are from `signoff run signoff/txpa.toml` at commit 7618461 (extracted
+array, rest schematic). The plot shows the wake-up at tt with positions 0 and 1 at Fc
+and 2 and 3 at Fc/3.
 
 ![Wake-up at tt](wake.png)
 
@@ -193,34 +217,38 @@ power down. Nothing toggles in power-down: the sequencer's clock gate is closed,
 the buffer and divider are off. The supply current in power-down with the carrier and
 ref_clk running is 6.0 uA at ff_hot (row pd_current, limit 20 uA). In power-down
 the bottom plates float and charge towards vdd through the final PMOS leakage over some
-hundreds of nanoseconds, which is why the txo pins step at the next wake-up. Just
-after pd, while the held NMOS carries the ring-down current, the plates go 0.22 to
-0.45 V past the macro's rails (0.45 V at ff_hot, off_past_v of the wake-up bench), which
-no row holds and which stays open in `signoff/pending`.
+hundreds of nanoseconds, which is why the bleed devices bring them down at the next
+wake-up. Just
+after pd, while the held NMOS carries the ring-down current, the plates go 0.15 to
+0.50 V past the macro's rails (0.50 V at ff_hot, off_past_v of the wake-up bench at
+commit 7618461), which no row holds and which stays open in `signoff/pending`.
 
 ## Supply
 
 Every figure assumes the package model of `bench/package.spice`: the supply source
 with 0.05 ohm of regulator resistance and 10 nF of board decoupling at the pins, and
 two bond wires in parallel in each of vdd, vss, vddc and vssc (0.5 nH and 0.05 ohm a
-lead). The macro carries 1 nF of MOS decoupling on vdd behind a 0.4 ohm metal resistor,
-which puts the package resonance near 160 MHz, below Fc/3, with a Q near 2, and 150 pF
-behind 2 ohm on the clock path's vddc, near 410 MHz. About 8 pF a bank is drawn in the
-array. The ripple of the macro's vdd against its vss at peak is 23.5 to 32.8 mV (row
-ripple_peak, limit 100 mV). Supply power is taken at the source, so the package loss
-is counted in every efficiency.
+lead), with each primary closing on its own rtn pin (Pins, above). The macro carries
+1 nF of MOS decoupling on vdd behind a 0.4 ohm metal resistor, which puts the package
+resonance near 160 MHz, below Fc/3, with a Q near 2, and 150 pF behind 2 ohm on the
+clock path's vddc, near 410 MHz. About 8 pF a bank is drawn in the array. With the
+return pins the carrier current of the PMOS half-cycles closes through that
+decoupling, so the ripple of the macro's vdd against its vss at peak is 70 to 82 mV
+over the corners, 82 mV at ss_hot (row ripple_peak, limit 100 mV; `signoff run
+signoff/txpa.toml` at commit 7618461). Supply
+power is taken at the source, so the package loss is counted in every efficiency.
 
 ## Area
 
-The drawn bank array is 248.5 um by 69.1 um (17,170 um2), and the macro holds three of
-them (51,500 um2). The rest of the macro is not drawn yet, and its area is an estimate:
+The drawn bank array is 265.96 um by 65.79 um (17,498 um2, figure area_um2 of
+`signoff/txpa_array.toml`), and the macro holds three of them (52,500 um2). The rest of the macro is not drawn yet, and its area is an estimate:
 
 | part | area, um2 | basis |
 |---|---|---|
-| three bank arrays | 51,500 | drawn |
+| three bank arrays | 52,500 | drawn |
 | core decoupling, 1 nF | 130,000 | thin-oxide MOS capacitance, about 7.7 fF/um2 |
 | clock-path decoupling, 150 pF | 19,500 | the same |
-| twelve muxes | 2,000 | 504 devices |
+| twelve muxes | 1,900 | 468 devices |
 | divider | 1,200 | 380 small devices |
 | input buffer | 1,000 | two 16 um MIM coupling capacitors and the inverters |
 | sequencer | 2,100 | the routed 46 um square of the OpenROAD flow |
