@@ -614,6 +614,11 @@ flows out of them. Three attempts were recorded, figures from peak at ss_cold
   that is about 25 CPU minutes of a CI run that measured 119.8 minutes for
   ``signoff/txpa.toml`` at ee63f0a against the project's 125.
 
+The 39-device mux (entry below) moved them without aiming at them: in ``signoff run
+signoff/txpa.toml`` at commit 7618461 turnon_peak read 0.449 V at ss_cold (0.652 V
+before) and turnon_fc3 0.754 V at ss_cold sample 3 (0.633 V before), while
+turnon_wake fell from 0.297 to 0.276 V and turnon_mixed from 0.341 to 0.318 V (the
+earlier figures from the clean-clone CI run at ee63f0a).
 Both rows stay open in ``signoff/pending``.
 
 The mux drew most of the fixed power
@@ -648,3 +653,17 @@ at most 12 mV. The planted mux fault was drawn again on the new netlist: its NAN
 ``mux`` in place of ``late``. Reaching 4 mW would leave about 0.15 mW a mux, and the
 2Fc/3 mode adds a third input to every mux, so the rest stays open in
 ``signoff/pending`` until that mux is drawn.
+
+The wake-up run steps finely only once the divider runs
+-------------------------------------------------------
+Until ``div_rst_n`` rises at about 61 ns, only the input buffer, the sequencer and the
+bleed devices move in the wake-up run, yet the 20 ps cap held every step. The run now
+caps its step at 80 ps and a step bound (``bench/txpa_step_bound.va``, an OpenVAF
+module with ``$bound_step`` from a given time on, compiled by ``make osdi``) holds it
+to 20 ps from 60 ns on. At ss_cold, at commit ef41c4e, the run with the bound took
+347 CPU s with other simulations on the machine, and the same deck with the 20 ps cap
+throughout took 365 s on a nearly idle machine; every printed figure agreed within
+0.0002 V of excursion, 0.0001 dB of output, 0.0001 points of efficiency and 1.0 mV of
+burst, and the spurs below -54 dBc within 0.16 dB. Raising pd at 104 ns instead of
+107.5 ns, with the run ending as much sooner, moved the printed efficiency by 0.72
+points and a spur by 11 dB, so it is not used.

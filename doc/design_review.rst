@@ -389,9 +389,16 @@ through by hand. These rows are the faults found there and how each is covered n
      - Recorded again from a commit.
      - ``make mode-change`` (``doc/mode_change.csv``).
    * - N10
-     - With all cells at Fc/3 the plates went 0.60 V past vdd at ss_cold in steady
-       state, unmet after three attempts: they float through the falling dead time
-       while the primary's subharmonic current charges them.
+     - The buffer, the divider and the twelve muxes drew 6.6 mW at tt against the
+       plan's 4 mW, the muxes 4.4 of it. With all cells at Fc/3 the plates went
+       0.60 V past vdd at ss_cold in steady state, unmet after three attempts: they
+       float through the falling dead time while the primary's subharmonic current
+       charges them.
      - medium
-     - A fourth attempt at the cause: the new combiner's smaller subharmonic current.
-     - Row swing_fc3, 0.28 V at ss_cold, open in ``signoff/pending``.
+     - The mux redrawn with 39 devices (0.258 mW a cell at Fc against 0.364, 5.3 mW
+       for the fixed blocks), the rest open as fixed_power until the 2Fc/3 mode's
+       mux is drawn. A fourth attempt at the excursion's cause: the new combiner's
+       smaller subharmonic current.
+     - ``driver_fc`` at tt (mux power, outside CI), rows shsmux_dead_rise and
+       shsmux_dead_fall; row swing_fc3, 0.277 V at ss_cold, open in
+       ``signoff/pending``.

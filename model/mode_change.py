@@ -189,7 +189,7 @@ def measure(record, path):
 
 def write_csv(rows, path, label):
     with open(path, "w", newline="") as handle:
-        handle.write(f"# written by model/mode_change.py from {label}; whole circuit at tt with the sequencer acting,"
+        handle.write(f"# written by model/mode_change.py from {label}; whole circuit with the sequencer acting,"
                      f" extracted txpa_array in all three banks, every other block on the schematic;"
                      f" code {CODE_BEFORE} to {CODE_AFTER} (mode pins 01 01 10 10 to 10 10 01 01) in RUN;"
                      f" before_ and after_ figures from tools/tones.py over the last {PERIODS} Fc/3 periods"

@@ -109,25 +109,26 @@ the bench's runs in one CI run.
 | seq_flow | 1 | 115 | 110 |  |
 <!-- results: end -->
 
-The peak output with the extracted array is 14.07 dBm at ss_cold, 0.07 dB above the
-specification's 14 dBm, and the Fc/3 efficiency 16.27% at ss_hot, 1.27 points above its
-15%. The spur and bank rows are judged on five mismatch samples at each corner, and the
-fc3 bench also runs once without mismatch. At peak the third carrier harmonic reaches
-the load 14.3 to 27.5 dB below the carrier over the corners (harm3_dbc of the peak
-bench), because the combiner passes 3Fc. The radio's harmonic filter is outside this IP.
+The peak output with the extracted array is 15.32 dBm at ss_cold, 1.32 dB above the
+specification's 14 dBm and above the project's 15 dBm (row pout_goal), and the Fc/3
+efficiency 22.70% at ss_hot, 7.7 points above its 15% (CIREF). The spur and bank rows
+are judged on five mismatch samples at each corner, and the fc3 bench also runs once
+without mismatch. At peak the third carrier harmonic reaches the load 12.3 to 44.5 dB
+below the carrier over the corners (harm3_dbc of the peak bench), because the combiner
+passes 3Fc. The radio's harmonic filter is outside this IP.
 
-Four project rows are not met: the bottom plates go past the macro's rails by up to
-0.60 V in steady state and 0.39 V after an enable (rows swing_fc3, swing_mixed,
-turnon_mixed and turnon_wake). The runts after each enable are gone since the enable is
-retimed; what is left is the overshoot of plates that float through the dead time or
-follow the top plate through a held switch. Three attempts failed (design notes: two
-at the final stage's edges, one at the falling dead time), and the rows stay in
-`signoff/pending`. In the wake-up run the plates also dip to between -0.24 and -0.45 V
-against the board for a few hundred picoseconds after pd, while the held NMOS carries
-the primaries' ring-down current. Against the macro's own rails that is 0.22 to 0.45 V
-(off_past_v), and no row holds it. Since each bank stops on a fall of its own phase it
-rose from 0.26 to 0.45 V at ff_hot and fell from 0.31 and 0.34 V to 0.22 V at the ss
-corners; it too is listed in `signoff/pending`.
+Four project rows are not met, all on the excursion of the bottom plates past the
+macro's rails: 0.277 V in steady state with all cells at Fc/3 (swing_fc3, ss_cold), and
+in the first periods after the enable 0.449 V at peak, 0.754 V with all cells at Fc/3
+and 0.318 V in the mixed code (turnon_peak, turnon_fc3 and turnon_mixed, all at
+ss_cold). The plates float through the dead time while the primaries' current flows the
+wrong way, until a drain junction clamps them. Four attempts on swing_fc3 and three on
+the turn-on rows are recorded in the design notes, among them a turn-on ramp that met
+the row on the bench and is not built for its CPU time, and the rows stay in
+`signoff/pending`. After pd the plates also go 0.15 to 0.50 V past the macro's rails
+(off_past_v of the wake-up bench, 0.50 V at ff_hot) while the held NMOS carries the
+primaries' ring-down current; no row holds it, and it too is listed in
+`signoff/pending`.
 
 ## CPU time
 
@@ -284,9 +285,11 @@ level above must join. The extraction is capacitance only, so no run sees the st
 resistance. By hand estimate each unit sees about 0.4 ohm on vdd and 0.5 ohm on vss
 from its pins to its final stage, and every unit the same within 0.03 ohm. That adds
 about 0.45 ohm to each cell's 12 ohm switch, half the time on each side, so the four
-cells drive the primary's 25 ohm through 3.11 ohm instead of 3.0 ohm, and the peak
-output falls by about 0.03 dB. This too is a hand estimate. Each met5 strap carries one
-unit's current, 4.6 mA mean and 11.4 mA peak, 1.1 mA/um against the kit's 10.2 mA/um.
+cells drive the primary's 16 ohm through 3.11 ohm instead of 3.0 ohm, and the peak
+output falls by about 0.05 dB. This too is a hand estimate. Each met5 strap carries one
+unit's current, 4.6 mA mean and 11.4 mA peak when the supply drew 97 mW at tt; with the
+125 mW of today's combiner that scales to about 6 mA mean and 15 mA peak, about
+1.5 mA/um against the kit's 10.2 mA/um (hand estimates).
 
 Magic's extraction adds about 32 fF of met4-over-met3 capacitance inside each 18.91 um MIM
 half on top of the cap_mim_m3_1 model (seen on a lone half drawn by `layout/mim_lone.tcl`),
@@ -343,11 +346,13 @@ two peak outputs to 0.5 dB. Bench `sfdr` compares the model's Fc/3 residue of th
 banks' switched sources with the closed-form SFDR of phase interleaving under
 amplitude and phase mismatch (Zhang and Chen, Section II.C, eqs. (14) and (19), with
 one bank in error and the phase error taken at Fc/3) from -60 to -20 dBc, for row
-model_sfdr. In the CI run the model is within 0.23 dB of the transistors at every
-corner (rows above), and within 0.024 dB of the closed forms over the grid. Its
-efficiency reads 1.5 to 4 points high at the slow corners, its enable delay is a
-typical value (`signoff/pending`), and with the planted short-overlap fault it counts
-more crowbar current than the transistors show (17.7 against 3.9 mW more at tt). `make
+model_sfdr. The model reads the peak output 0.06 to 0.36 dB below the transistors
+(0.357 dB at ss_hot) and the peak efficiency 0.3 to 1.8 points above them
+(`doc/model_agreement.csv`, bench model at every corner at commit 3ddcda5), and it is
+within 0.015 dB of the closed forms over the grid (CIREF). Its enable delay is a typical value
+(`signoff/pending`), and with the planted short-overlap fault it counts more crowbar
+current than the transistors show (27.7 against 9.0 mW more at tt,
+`doc/fault_shsmux_model.csv`). `make
 model-records` writes the back-off curve over all 81 codes, the spur map against bank
 mismatch, the agreement at every corner and that fault's shift of the model's figures.
 

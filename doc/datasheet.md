@@ -137,21 +137,23 @@ n_Fc3 count the positions at Fc and at Fc/3. The 81 codes give eleven distinct
 amplitudes from -21.6 dB to full scale. The curve below is the model's, over all 81
 codes at tt and at ss_hot, the corner of the lowest Fc/3 efficiency, with the model's
 parameters from its own characterisation at each corner. The line joins the best code
-of each level. With all cells at Fc the model gives 46.3% at tt and 41.9% at ss_hot,
-and with all cells at Fc/3 (-9.5 dB) 19.7% and 16.6%. Where codes share a level, the
-Fc/3 code is the better one: at -9.5 dB one cell at Fc with one at Fc/3 gives 13.6% at
-tt. The model reads the efficiency 1.5 to 4 points above the transistors at the slow
-corners (at peak 41.9% against 40.4% at ss_hot), so the rows above, from the
-transistors, are the binding figures.
+of each level. With all cells at Fc the model gives 48.8% at tt and 43.1% at ss_hot,
+and with all cells at Fc/3 (-9.5 dB) 25.9% and 22.8%. Where codes share a level, the
+Fc/3 code is the better one: at -9.5 dB one cell at Fc with one at Fc/3 gives 20.3% at
+tt (`make model-records` at commit ef41c4e, `doc/model_backoff.csv`). The model reads
+the peak efficiency 0.3 to 1.8 points above the transistors (43.1% against 42.4% at
+ss_hot, `doc/model_agreement.csv`), so the rows above, from the transistors, are the
+binding figures.
 
 ![Back-off efficiency](model_backoff.png)
 
 ## Spectrum and spurs
 
 The spectra below are of the load voltage over the last two Fc/3 periods of the peak
-and fc3 runs at tt (extracted array, rest schematic). With all cells at Fc the only
-tones are the carrier and its harmonics. The third harmonic reaches the load 14.3 dB (ff_hot) to 27.5 dB (ss_cold) below the
-carrier, 15.2 dB at tt (harm3_dbc of the peak bench, clean-clone CI run at a065059),
+and fc3 runs at tt (extracted array, rest schematic, `make plots` at commit ef41c4e). With all cells at Fc the only
+tones are the carrier and its harmonics. The third harmonic reaches the load 12.3 dB
+(ff_hot) to 44.5 dB (ss_cold) below the carrier, 13.8 dB at tt (harm3_dbc of the peak
+bench, CIREF),
 because the series combiner passes 3Fc; the radio's harmonic filter must take it off,
 as it is outside this macro. With all cells at Fc/3 the Fc/3 and 2Fc/3 tones cancel in
 the combiner, and the spur rows above give their worst level under mismatch. Lines at
@@ -163,11 +165,15 @@ period, and they show how far the two-period window is from that steady state.
 The Fc/3 and 2Fc/3 tones depend on how well the three banks match. The model gives
 them against one bank's amplitude and phase error; at the bank sources they follow the
 closed-form SFDR of phase interleaving (Zhang and Chen, Section II.C, eqs. (14) and
-(19)) within 0.024 dB (row model_sfdr), and at the load the combiner takes about 29 dB off Fc/3 but
-only about 3 dB off 2Fc/3. With small errors the model's own residue sets a floor near
--57 dBc at the sources, because its characterised divider delays differ by 0.9 ps from
-bank to bank; the SFDR check sets them equal. A 1% amplitude error or a 5.5 ps delay
-of one bank (0.6 degrees at Fc/3) gives about -40 dBc at the bank sources.
+(19)) within 0.015 dB (row model_sfdr, CIREF). At the load the combiner takes about
+29 dB off the Fc/3 tone of an amplitude error. The 2Fc/3 tone at the load stays near
+-67 dBc for amplitude errors and rises to about -50 dBc for the larger phase errors,
+above the sources' own 2Fc/3 tone, so at the load it is not set by the sources alone.
+With small errors the model's own residue sets a floor near -57 dBc at the sources,
+because its characterised divider delays differ from bank to bank; the SFDR check sets
+them equal. A 1% amplitude error or a 5.2 ps delay of one bank (0.6 degrees at Fc/3)
+gives about -40 dBc at the bank sources (`make model-records` at commit ef41c4e,
+`doc/model_spur_map.csv`).
 
 ![Spur level against bank mismatch](model_spur_map.png)
 
@@ -199,12 +205,16 @@ A mode change while transmitting drops `drv_en` and `ready` on the next ref_clk 
 loads the new code one edge later and raises both one edge after that. Each bank stops and
 starts on a fall of its own phase, so every cell begins and ends with a whole pulse.
 The recorded change from positions 0 and 1 at Fc and 2 and 3 at Fc/3 to the reverse
-(`make mode-change`, tt, extracted array and the rest schematic) shows no runt: the shortest pulse on any bottom plate is
-481.6 ps, against 437 ps for 40% of a carrier period. `ready` stays below 0.03 V through
-HOLD, `sel` moves 20.1 ns after `drv_en` falls and 20.1 ns before it rises again, and
-the output is within 0.5 dB of its new level 10.9 ns after `drv_en` rises (12.87 dBm
-before and after, as both codes give the same amplitude). At ss_hot the first and last
-pulse of each train are shorter, 400 to 413 ps against 465 ps, and stay open in
+(`make mode-change` at commit 3ddcda5, tt, extracted array and the rest schematic) shows
+no runt: the shortest pulse on any bottom plate is 503.5 ps, against 437 ps for 40% of
+a carrier period. `ready` stays below 0.03 V through HOLD, `sel` moves 20.1 ns after
+`drv_en` falls and 20.1 ns before it rises again, and the output is within 0.5 dB of its
+new level 10.9 ns after `drv_en` rises (14.26 dBm before and after, as both codes give
+the same amplitude). At ss_hot the first rising edge of a plate after each enable is
+not monotonic: the plate rises to 0.86 V through the dead time, falls back to 0.79 V
+and only then rises with the PMOS, which a half-supply threshold reads as a 15 to 24 ps
+pulse on 10 plates (`signoff sim signoff/txpa.toml mode_change --corner ss_hot` at commit
+ef41c4e). It is the turn-on overshoot of the rows above and stays open in
 `signoff/pending`.
 
 ![Mode change at tt](mode_change.png)
@@ -270,8 +280,9 @@ state, and would say so.
 
 | plot | generator | run |
 |---|---|---|
-| model_backoff.png | model/backoff.py (`make model-records`) | model, characterised by signoff sim signoff/txpa.toml model at tt and ss_hot, commit c46d869 |
-| spectrum.png, wake.png | tools/plots.py (`make plots`) | signoff sim of peak, fc3 and wake at tt, commit c46d869, extracted array and the rest schematic |
-| model_spur_map.png | model/spur_map.py (`make model-records`) | model, characterised at tt, commit c46d869 |
-| mode_change.png | model/mode_change.py (`make mode-change`) | signoff sim of mode_change at tt, commit c46d869, extracted array and the rest schematic |
-| txpa_array.png | tools/layout_png.py (`make layout-png`) | the drawn array |
+| model_backoff.png | model/backoff.py (`make model-records` at commit ef41c4e) | model, characterised by signoff sim signoff/txpa.toml model at tt and ss_hot at commit 3ddcda5 (the same circuits) |
+| spectrum.png, wake.png | tools/plots.py (`make plots`) | signoff sim of peak, fc3 and wake at tt, commit ef41c4e, extracted array and the rest schematic |
+| model_spur_map.png | model/spur_map.py (`make model-records` at commit ef41c4e) | model, characterised at tt at commit 3ddcda5 |
+| mode_change.png | model/mode_change.py (`make mode-change`) | signoff sim of mode_change at tt, commit 3ddcda5, extracted array and the rest schematic |
+| combiner_sweep.png | model/combiner_sweep.py (`make combiner-sweep` at commit ef41c4e) | model, characterised at tt, ss_hot and ss_cold at commit 3ddcda5 |
+| txpa_array.png | tools/layout_png.py (`make layout-png`) | the drawn array, commit 3ddcda5 |
