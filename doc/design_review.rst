@@ -305,6 +305,9 @@ The built design was read again once the specification was met, with the wavefor
 the peak, fc3, mixed and wake runs of a clean-clone CI run at every corner, and the
 plan's next steps (headroom, return path, wake-up, the 2Fc/3 mode, CPU) were worked
 through by hand. These rows are the faults found there and how each is covered now.
+The figures in the last two columns are from ``signoff run signoff/txpa.toml`` at
+commit 7618461 (extracted array, rest schematic) unless a row names another run. N4
+and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -324,8 +327,9 @@ through by hand. These rows are the faults found there and how each is covered n
        primaries resonant at the MIM's high corner, 2.91 nH secondaries, 16 ohm at
        Fc), with project rows on the headroom.
      - ``peak`` at every corner with the extracted array: rows pout_peak and
-       pout_goal (at least 15 dBm), eff_peak_goal, pdc_peak_goal; the sweep of
-       ``make combiner-sweep`` (``doc/combiner_sweep.csv``).
+       pout_goal (at least 15 dBm; 15.32 dBm at ss_cold), eff_peak_goal (41.5%),
+       pdc_peak_goal (125.1 mW at tt); ``fc3``: eff_fc3_goal (22.7% at ss_hot); the
+       sweep of ``make combiner-sweep`` (``doc/combiner_sweep.csv``).
    * - N2
      - The primaries returned through the 0.5 nH vss lead: at peak at ss_cold the
        macro's vss moved from -0.30 to +0.39 V against the board, and in the first

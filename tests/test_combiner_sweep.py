@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FAKE = Path(__file__).resolve().parent / "cases" / "fake_sweep_model.py"
+CAPBANK = Path(__file__).resolve().parent / "cases" / "capbank_2pf.sch"
 sys.path.insert(0, str(ROOT / "model"))
 
 specification = importlib.util.spec_from_file_location("combiner_sweep_script", ROOT / "model" / "combiner_sweep.py")
@@ -58,9 +59,10 @@ def params_files(folder, text=PARAMS, corners=sweep.CORNERS, log=LOG):
     return entries
 
 
-def arguments(folder, style="closed", params=None):
+def arguments(folder, style="closed", params=None, capbank=CAPBANK):
     return ["--model", fake(style), *(params if params is not None else params_files(folder)),
-            "--work", str(folder / "work"), "--jobs", "2", "--csv", str(folder / "sweep.csv"), "--run", "a test"]
+            "--capbank", str(capbank), "--work", str(folder / "work"), "--jobs", "2",
+            "--csv", str(folder / "sweep.csv"), "--run", "a test"]
 
 
 @pytest.fixture
@@ -123,7 +125,7 @@ def test_scaled_params_move_only_the_mim_share(tmp_path):
     params, c_driver = sweep.read_params(params_files(tmp_path)[1].split("=")[1])
     assert c_driver == pytest.approx(1.4e-13)
     point = sweep.candidate("half", 1.0, 7.6, 2.0, 5.0)
-    result = sweep.scaled(params, point)
+    result = sweep.scaled(params, point, 2.0e-12)
     assert result["c_unit_f"] == pytest.approx(1.045e-12)
     assert params["c_plate_f"] - result["c_plate_f"] == pytest.approx(8.2e-15, abs=0.2e-15)
     assert result["c_top_f"] == params["c_top_f"]
@@ -135,11 +137,40 @@ def test_scaled_params_move_only_the_mim_share(tmp_path):
 def test_wider_stage_moves_the_switch_and_the_driver(tmp_path):
     params, c_driver = sweep.read_params(params_files(tmp_path)[1].split("=")[1])
     point = sweep.candidate(**sweep.TODAY)
-    result = sweep.scaled(params, point, stage=1.5, c_driver=c_driver)
+    result = sweep.scaled(params, point, 2.0e-12, stage=1.5, c_driver=c_driver)
     assert result["r_up_ohm"] == pytest.approx(11.4 / 1.5)
     assert result["r_down_ohm"] == pytest.approx(10.7 / 1.5)
     assert result["e_driver_j"] == pytest.approx(1.9e-12 * 1.5)
     assert result["c_plate_f"] - params["c_plate_f"] == pytest.approx(0.7e-13)
+
+
+def test_scaled_params_start_from_the_drawn_unit(tmp_path):
+    params, _ = sweep.read_params(params_files(tmp_path)[1].split("=")[1])
+    point = sweep.candidate(**sweep.TODAY)
+    result = sweep.scaled(params, point, 1.45e-12)
+    assert result["c_unit_f"] == pytest.approx(2.09e-12 * 2.0 / 1.45)
+    assert result["c_plate_f"] - params["c_plate_f"] == pytest.approx(
+        sweep.bottom_plate_f(2.0e-12) - sweep.bottom_plate_f(1.45e-12))
+
+
+def test_drawn_unit_from_the_bank_schematic():
+    assert sweep.drawn_unit_f(CAPBANK) == pytest.approx(2.0e-12)
+    assert sweep.drawn_unit_f(ROOT / "design" / "txpa_capbank.sch") == pytest.approx(2.0e-12 * (18.91 / 22.21) ** 2)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("W=22.21 L=22.21", "W=22.21 L=20", 1),
+                                  lambda text: text.replace("W=22.21 L=22.21", "W=20 L=20", 1),
+                                  lambda text: "\n".join(text.splitlines()[:-1]),
+                                  lambda text: ""])
+def test_unequal_or_missing_halves_fail(edit, tmp_path, small_grid):
+    capbank = tmp_path / "bank.sch"
+    capbank.write_text(edit(CAPBANK.read_text()))
+    assert sweep.main(arguments(tmp_path, capbank=capbank)) == 1
+    assert not (tmp_path / "sweep.csv").exists()
+
+
+def test_absent_bank_schematic_fails(tmp_path, small_grid):
+    assert sweep.main(arguments(tmp_path, capbank=tmp_path / "absent.sch")) == 1
 
 
 # Record

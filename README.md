@@ -111,7 +111,7 @@ the bench's runs in one CI run.
 
 The peak output with the extracted array is 15.32 dBm at ss_cold, 1.32 dB above the
 specification's 14 dBm and above the project's 15 dBm (row pout_goal), and the Fc/3
-efficiency 22.70% at ss_hot, 7.7 points above its 15% (CIREF). The spur and bank rows
+efficiency 22.70% at ss_hot, 7.7 points above its 15% (`signoff run signoff/txpa.toml` at commit 7618461). The spur and bank rows
 are judged on five mismatch samples at each corner, and the fc3 bench also runs once
 without mismatch. At peak the third carrier harmonic reaches the load 12.3 to 44.5 dB
 below the carrier over the corners (harm3_dbc of the peak bench), because the combiner
@@ -349,7 +349,7 @@ one bank in error and the phase error taken at Fc/3) from -60 to -20 dBc, for ro
 model_sfdr. The model reads the peak output 0.06 to 0.36 dB below the transistors
 (0.357 dB at ss_hot) and the peak efficiency 0.3 to 1.8 points above them
 (`doc/model_agreement.csv`, bench model at every corner at commit 3ddcda5), and it is
-within 0.015 dB of the closed forms over the grid (CIREF). Its enable delay is a typical value
+within 0.015 dB of the closed forms over the grid (`signoff run signoff/txpa.toml` at commit 7618461). Its enable delay is a typical value
 (`signoff/pending`), and with the planted short-overlap fault it counts more crowbar
 current than the transistors show (27.7 against 9.0 mW more at tt,
 `doc/fault_shsmux_model.csv`). `make
@@ -380,15 +380,17 @@ crossings that the specification's ranges allow beyond the locked corners: slow 
 cold with fast passives, slow and hot with fast passives, fast at the low supply hot and
 cold, fast and hot with slow passives, the two skewed processes cold at the low supply,
 and slow and cold at the high supply (`make crossed`, `bench/crossed.toml`, recorded in
-`doc/crossed_corners.csv`). Every block works at every crossing. The input buffer
-settles in 8.7 to 16.4 ns with 87.8 degrees or more of loop phase margin, the divider
-leaves its illegal states within two carrier periods and keeps its phase steps within
-1.03 ps, and the bank array gives 10.14 dBm or more against the 9.23 dBm of
-array_pout. Only the plan's block targets that the locked corners miss already are
-missed here too: the mux dead time reaches 70.2 ps on the falling gap with fast
-passives at ss and falls to 17.0 ps on the rising gap at ff with slow passives, and the
-driver's Fc duty stays between 44.1 and 47.6%. Both stay open in `signoff/pending`, and
-no crossing is kept as a row of its own.
+`doc/crossed_corners.csv`, at commit ef41c4e). Every block works at every crossing.
+The input buffer settles in 8.7 to 16.4 ns with 87.8 degrees or more of loop phase
+margin, the divider leaves its illegal states within two carrier periods and keeps its
+phase steps within 1.01 ps, and the bank array gives 11.12 dBm or more against the
+9.23 dBm of array_pout (11.12 dBm or more on the extraction without the coupling inside
+each MIM). Only the plan's block targets that the locked corners miss already are
+missed here too: the mux dead time reaches 67.3 ps on the falling gap with fast
+passives at ss_hot and falls to 13.6 ps on the rising gap at ss_cold on the high
+supply (16.9 ps at ff_hot with slow passives), and the driver's Fc duty spans 46.2 to
+49.3% (46.2% at sf_cold). Both stay open in `signoff/pending`, and no crossing is kept
+as a row of its own.
 
 ## Getting started
 

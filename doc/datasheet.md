@@ -153,7 +153,7 @@ The spectra below are of the load voltage over the last two Fc/3 periods of the 
 and fc3 runs at tt (extracted array, rest schematic, `make plots` at commit ef41c4e). With all cells at Fc the only
 tones are the carrier and its harmonics. The third harmonic reaches the load 12.3 dB
 (ff_hot) to 44.5 dB (ss_cold) below the carrier, 13.8 dB at tt (harm3_dbc of the peak
-bench, CIREF),
+bench, `signoff run signoff/txpa.toml` at commit 7618461),
 because the series combiner passes 3Fc; the radio's harmonic filter must take it off,
 as it is outside this macro. With all cells at Fc/3 the Fc/3 and 2Fc/3 tones cancel in
 the combiner, and the spur rows above give their worst level under mismatch. Lines at
@@ -165,7 +165,7 @@ period, and they show how far the two-period window is from that steady state.
 The Fc/3 and 2Fc/3 tones depend on how well the three banks match. The model gives
 them against one bank's amplitude and phase error; at the bank sources they follow the
 closed-form SFDR of phase interleaving (Zhang and Chen, Section II.C, eqs. (14) and
-(19)) within 0.015 dB (row model_sfdr, CIREF). At the load the combiner takes about
+(19)) within 0.015 dB (row model_sfdr, `signoff run signoff/txpa.toml` at commit 7618461). At the load the combiner takes about
 29 dB off the Fc/3 tone of an amplitude error. The 2Fc/3 tone at the load stays near
 -67 dBc for amplitude errors and rises to about -50 dBc for the larger phase errors,
 above the sources' own 2Fc/3 tone, so at the load it is not set by the sources alone.
@@ -183,7 +183,7 @@ When pd falls, `awake` rises at once and biases the input buffer, which settles 
 10.9 to 16.4 ns (row inbuf_start, schematic). The sequencer passes pd's release through two flops,
 releases the divider on the third ref_clk edge and raises `drv_en` on the fourth, and
 each bank starts on the second fall of its own phase after that. The output is within
-0.5 dB of its final level and the bank phases within 5 degrees of 120 90.7 to 92.9 ns after
+0.5 dB of its final level and the bank phases within 5 degrees of 120 91.8 to 92.9 ns after
 pd's release (row wake, limit 250 ns), at the worst alignment of pd and ref_clk. The
 bottom plates, which float up to vdd in power-down, are brought down before the
 drivers start: from pd's release until the divider runs, the sequencer's `bleed`
@@ -221,11 +221,11 @@ ef41c4e). It is the turn-on overshoot of the rows above and stays open in
 
 pd clears `drv_en` at once. Each bank stops on the next fall of its phase, within
 4 ns, and holds its bottom plates at vss while the primaries ring down, and the rest of
-the sequencer follows through a 22-cell delay chain, so `awake` falls 3.6 to 6.0 ns
+the sequencer follows through a 22-cell delay chain, so `awake` falls 3.5 to 6.0 ns
 after the last bank has stopped (row pd_order) and no reference clock is needed to
 power down. Nothing toggles in power-down: the sequencer's clock gate is closed, and
 the buffer and divider are off. The supply current in power-down with the carrier and
-ref_clk running is 6.0 uA at ff_hot (row pd_current, limit 20 uA). In power-down
+ref_clk running is 5.2 uA at ff_hot (row pd_current, limit 20 uA). In power-down
 the bottom plates float and charge towards vdd through the final PMOS leakage over some
 hundreds of nanoseconds, which is why the bleed devices bring them down at the next
 wake-up. Just
