@@ -1,15 +1,15 @@
 * Three-way series transformer combiner
 
-* Each primary (4.69 nH) resonates at 915 MHz with its 5.8 pF bank at the MIM's
+* Each primary (5.24 nH) resonates at 915 MHz with its 5.2 pF bank at the MIM's
 * high corner, so at nominal MIM it is 10% capacitive. Every coil has a series
-* resistance of omega L / 12 (Q of 12 at Fc). The three secondaries (2.91 nH) are in
+* resistance of omega L / 12 (Q of 12 at Fc). The three secondaries (2.58 nH) are in
 * series with the tuning capacitor and the 50 ohm load, so each primary sees 16 ohm.
 * The model's sweep chose these with the bank (make combiner-sweep).
 * Each primary closes on its own return pin (rtn), which the macro joins to its
 * vss beside the bank, so the banks' carrier current stays off the vss lead. The
 * two bond wires of a primary count in its inductance. The secondaries return to
 * the board's ground (gnd).
-.param combiner_lp=4.69n combiner_ls=2.91n combiner_k=0.8 combiner_q=12 combiner_ctune=3.466p
+.param combiner_lp=5.24n combiner_ls=2.58n combiner_k=0.8 combiner_q=12 combiner_ctune=3.909p
 .param combiner_f=915e6
 
 .subckt txpa_combiner txo0 txo1 txo2 rtn0 rtn1 rtn2 out gnd

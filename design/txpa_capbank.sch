@@ -9,14 +9,14 @@ C {iopin.sym} -300 140 0 0 {name=p2 lab=bot0}
 C {iopin.sym} -300 180 0 0 {name=p3 lab=bot1}
 C {iopin.sym} -300 220 0 0 {name=p4 lab=bot2}
 C {iopin.sym} -300 260 0 0 {name=p5 lab=bot3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C0a model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 100 0 0 {name=C0b model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 340 0 0 {name=C1a model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 340 0 0 {name=C1b model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 580 0 0 {name=C2a model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 580 0 0 {name=C2b model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 820 0 0 {name=C3a model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 820 0 0 {name=C3b model=cap_mim_m3_1 W=18.91 L=18.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C0a model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 100 0 0 {name=C0b model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 340 0 0 {name=C1a model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 340 0 0 {name=C1b model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 580 0 0 {name=C2a model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 580 0 0 {name=C2b model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 820 0 0 {name=C3a model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 820 0 0 {name=C3b model=cap_mim_m3_1 W=17.91 L=17.91 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 70 0 1 {name=l1 lab=txo}
 C {lab_pin.sym} 100 130 0 1 {name=l2 lab=bot0}
 C {lab_pin.sym} 550 70 0 1 {name=l3 lab=txo}
@@ -33,11 +33,11 @@ C {lab_pin.sym} 100 790 0 1 {name=l13 lab=txo}
 C {lab_pin.sym} 100 850 0 1 {name=l14 lab=bot3}
 C {lab_pin.sym} 550 790 0 1 {name=l15 lab=txo}
 C {lab_pin.sym} 550 850 0 1 {name=l16 lab=bot3}
-T {Each 1.45 pF unit is two 0.725 pF halves, placed side by side like the bank's drivers and matched as pairs} -100 -10 0 0 0.4 0.4 {}
-T {18.91 um square, 0.725 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 150 0 0 0.15 0.15 {}
-T {18.91 um square, 0.725 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 390 0 0 0.15 0.15 {}
-T {18.91 um square, 0.725 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 630 0 0 0.15 0.15 {}
-T {18.91 um square, 0.725 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 870 0 0 0.15 0.15 {}
+T {Each 1.3 pF unit is two 0.65 pF halves, placed side by side like the bank's drivers and matched as pairs} -100 -10 0 0 0.4 0.4 {}
+T {17.91 um square, 0.65 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 150 0 0 0.15 0.15 {}
+T {17.91 um square, 0.65 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 390 0 0 0.15 0.15 {}
+T {17.91 um square, 0.65 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 630 0 0 0.15 0.15 {}
+T {17.91 um square, 0.65 pF at 2.0 fF/um2; the unit was chosen with the combiner} 40 870 0 0 0.15 0.15 {}
 T {second half of unit 0, same size, its own mismatch draw} 490 150 0 0 0.15 0.15 {}
 T {second half of unit 1, same size, its own mismatch draw} 490 390 0 0 0.15 0.15 {}
 T {second half of unit 2, same size, its own mismatch draw} 490 630 0 0 0.15 0.15 {}

@@ -22,7 +22,7 @@ set decap_l 2
 set decap_side_w 5.5
 
 # MIM half side
-set mim_side 18.91
+set mim_side 17.91
 
 # Supply bus width, met3 and met4 alike
 set bus_width 4.0

@@ -84,7 +84,7 @@ FC23_EFF_PCT = 33.0
 
 # Today's combiner and bank, and the choice
 TODAY = {"name": "today", "unit_pf": 2.0, "lp_nh": 3.8, "ls_nh": 6.2, "ctune_pf": 1.64}
-CHOSEN = "u1.45_r16_lp0.9"
+CHOSEN = "u1.3_r16_lp0.9"
 
 FIGURES = ["pout_dbm", "pdc_mw", "eff_pct", "spur_dbc", "txo_max_v", "txo_min_v"]
 CURRENTS = ["rms", "fc3", "fc23", "fc", "fc43", "fc53"]

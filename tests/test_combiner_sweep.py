@@ -155,7 +155,7 @@ def test_scaled_params_start_from_the_drawn_unit(tmp_path):
 
 def test_drawn_unit_from_the_bank_schematic():
     assert sweep.drawn_unit_f(CAPBANK) == pytest.approx(2.0e-12)
-    assert sweep.drawn_unit_f(ROOT / "design" / "txpa_capbank.sch") == pytest.approx(2.0e-12 * (18.91 / 22.21) ** 2)
+    assert sweep.drawn_unit_f(ROOT / "design" / "txpa_capbank.sch") == pytest.approx(2.0e-12 * (17.91 / 22.21) ** 2)
 
 
 @pytest.mark.parametrize("edit", [lambda text: text.replace("W=22.21 L=22.21", "W=22.21 L=20", 1),
