@@ -618,7 +618,10 @@ The 39-device mux (entry below) moved them without aiming at them: in ``signoff 
 signoff/txpa.toml`` at commit 7618461 turnon_peak read 0.449 V at ss_cold (0.652 V
 before) and turnon_fc3 0.754 V at ss_cold sample 3 (0.633 V before), while
 turnon_wake fell from 0.297 to 0.276 V and turnon_mixed from 0.341 to 0.318 V (the
-earlier figures from the clean-clone CI run at ee63f0a).
+earlier figures from the clean-clone CI run at ee63f0a). The 1.3 pF units then gave
+0.474 V (turnon_peak, ss_cold), 0.753 V (turnon_fc3, ss_cold sample 3), 0.286 V
+(turnon_wake) and 0.476 V (turnon_mixed, tt sample 4), and took swing_fc3 from 0.277 to
+0.231 V (``signoff run signoff/txpa.toml`` at commit 0c4a433).
 Both rows stay open in ``signoff/pending``.
 
 The mux drew most of the fixed power
@@ -667,3 +670,32 @@ throughout took 365 s on a nearly idle machine; every printed figure agreed with
 burst, and the spurs below -54 dBc within 0.16 dB. Raising pd at 104 ns instead of
 107.5 ns, with the run ending as much sooner, moved the printed efficiency by 0.72
 points and a spur by 11 dB, so it is not used.
+
+The sweep scaled from 2.0 pF after the array had 1.45 pF units
+--------------------------------------------------------------
+``model/combiner_sweep.py`` scaled every candidate's unit from 2.0 pF, the unit of the
+array on which it was first characterised. Run again on the 1.45 pF array (model of
+commit 3ddcda5, with the supply stretch and the 39-device mux) it scaled the drawn units
+once more and read the chosen candidate 1 dB low, 16.53 against 17.58 dBm at tt. The
+script now reads the drawn unit from the bank's schematic (``--capbank``, default
+``design/txpa_capbank.sch``) and scales from it, with tests of the reading and of its
+failures.
+
+The corrected sweep (``signoff sim signoff/txpa.toml model`` at tt, ss_hot and ss_cold at
+commit 3ddcda5, the script at 12566f0) reads the 1.45 pF choice at 15.10 dBm at worst,
+117.4 mW at tt, 22.8% at Fc/3 and 32.61% with all cells at 2Fc/3 at ss_hot, below the
+33% target. Eight candidates meet every model target. The 1.3 pF unit with a 5.24 nH
+primary resonant at the MIM's high corner and a 2.58 nH secondary (u1.3_r16_lp0.9, the
+same 16 ohm at Fc, ctune 3.909 pF) gives 15.04 dBm at ss_cold, 116.2 mW at tt, 23.1% at
+Fc/3 and 33.48% with all cells at 2Fc/3 at ss_hot, 0.87 points more than 1.45 pF for
+0.06 dB less peak output, and its primaries carry 9.6 mA rms at Fc/3 with all cells at
+Fc/3 against 10.7 mA. The units were redrawn at 1.3 pF (17.91 um halves); the array
+passes DRC and LVS, is 265.96 by 64.79 um, and gives 11.30 dBm at ss_hot against
+array_pout's 9.23 dBm (``signoff run signoff/txpa_array.toml`` at commit 0c4a433). The
+planted MIM fault now draws its half 17.01 um square.
+
+On the transistors (``signoff run signoff/txpa.toml`` at commit 0c4a433, extracted array)
+the 1.3 pF units give 15.26 dBm at ss_cold (15.32 with 1.45 pF), 123.9 mW at tt (125.1),
+41.3% at peak at worst (41.5) and 22.95% at Fc/3 at ss_hot (22.70), and swing_fc3 fell from
+0.277 to 0.231 V. The sweep run again on the 1.3 pF array reads the choice at 33.47% with all
+cells at 2Fc/3 at ss_hot, so the model's 2Fc/3 target is met (``model/README.md``).

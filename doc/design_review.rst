@@ -306,7 +306,7 @@ the peak, fc3, mixed and wake runs of a clean-clone CI run at every corner, and 
 plan's next steps (headroom, return path, wake-up, the 2Fc/3 mode, CPU) were worked
 through by hand. These rows are the faults found there and how each is covered now.
 The figures in the last two columns are from ``signoff run signoff/txpa.toml`` at
-commit 7618461 (extracted array, rest schematic) unless a row names another run. N4
+commit 0c4a433 (extracted array, rest schematic) unless a row names another run. N4
 and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built yet.
 
 .. list-table::
@@ -323,12 +323,12 @@ and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built ye
        the straps' resistance not extracted and every MIM counted 4.4% high. Each step
        after the specification (a third mux input, a drawn phase path) costs output.
      - high
-     - The combiner and the bank chosen together on the model (1.45 pF units, 4.69 nH
-       primaries resonant at the MIM's high corner, 2.91 nH secondaries, 16 ohm at
+     - The combiner and the bank chosen together on the model (1.3 pF units, 5.24 nH
+       primaries resonant at the MIM's high corner, 2.58 nH secondaries, 16 ohm at
        Fc), with project rows on the headroom.
      - ``peak`` at every corner with the extracted array: rows pout_peak and
-       pout_goal (at least 15 dBm; 15.32 dBm at ss_cold), eff_peak_goal (41.5%),
-       pdc_peak_goal (125.1 mW at tt); ``fc3``: eff_fc3_goal (22.7% at ss_hot); the
+       pout_goal (at least 15 dBm; 15.26 dBm at ss_cold), eff_peak_goal (41.3%),
+       pdc_peak_goal (123.9 mW at tt); ``fc3``: eff_fc3_goal (22.95% at ss_hot); the
        sweep of ``make combiner-sweep`` (``doc/combiner_sweep.csv``).
    * - N2
      - The primaries returned through the 0.5 nH vss lead: at peak at ss_cold the
@@ -363,9 +363,9 @@ and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built ye
      - The combiner and bank chosen for a higher reactance at the subharmonics; the
        model's harness runs the 2Fc/3 wave (letter G) and prints each primary's rms
        current.
-     - ``make combiner-sweep``: the model's all-2Fc/3 code reads 31.5% at ss_hot with
-       the chosen combiner, open as model_2fc3 in ``signoff/pending``; the g23 bench
-       of the 2Fc/3 mode's work.
+     - ``make combiner-sweep`` at commit 0c4a433: the model's all-2Fc/3 code reads
+       33.47% at ss_hot with the chosen 1.3 pF combiner, 33% or more at every corner;
+       the g23 bench of the 2Fc/3 mode's work holds the transistors.
    * - N6
      - A turn-on ramp delays the last position by 9.8 ns, about 25 CPU minutes a CI
        run, which the budget did not count.
@@ -404,5 +404,5 @@ and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built ye
        mux is drawn. A fourth attempt at the excursion's cause: the new combiner's
        smaller subharmonic current.
      - ``driver_fc`` at tt (mux power, outside CI), rows shsmux_dead_rise and
-       shsmux_dead_fall; row swing_fc3, 0.277 V at ss_cold, open in
+       shsmux_dead_fall; row swing_fc3, 0.231 V at ss_cold, open in
        ``signoff/pending``.

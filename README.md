@@ -4,7 +4,7 @@ daybreak_txpa is a hard macro for a sub-GHz IoT radio: a three-way, phase-interl
 subharmonic-switching switched-capacitor power amplifier (SCPA) for 915 MHz on SKY130,
 built from 1.8 V devices only. Three banks of four unit cells drive the three primaries
 of an off-chip series transformer combiner into 50 ohm. Each cell switches the bottom
-plate of its 1.45 pF MIM unit with the carrier (Fc), with a 50%-duty square wave at Fc/3,
+plate of its 1.3 pF MIM unit with the carrier (Fc), with a 50%-duty square wave at Fc/3,
 or holds it at vss. The third harmonic of the Fc/3 wave is the carrier at one third of
 full amplitude, so a cell at Fc/3 gives 9.5 dB of back-off without touching the supply
 or the load. Bank k's Fc/3 wave starts one carrier period after bank k-1's, so the Fc/3
@@ -109,24 +109,24 @@ the bench's runs in one CI run.
 | seq_flow | 1 | 115 | 110 |  |
 <!-- results: end -->
 
-The peak output with the extracted array is 15.32 dBm at ss_cold, 1.32 dB above the
+The peak output with the extracted array is 15.26 dBm at ss_cold, 1.26 dB above the
 specification's 14 dBm and above the project's 15 dBm (row pout_goal), and the Fc/3
-efficiency 22.70% at ss_hot, 7.7 points above its 15% (`signoff run signoff/txpa.toml` at commit 7618461). The spur and bank rows
+efficiency 22.95% at ss_hot, 7.95 points above its 15% (`signoff run signoff/txpa.toml` at commit 0c4a433). The spur and bank rows
 are judged on five mismatch samples at each corner, and the fc3 bench also runs once
-without mismatch. At peak the third carrier harmonic reaches the load 12.3 to 44.5 dB
+without mismatch. At peak the third carrier harmonic reaches the load 12.9 to 40.6 dB
 below the carrier over the corners (harm3_dbc of the peak bench), because the combiner
 passes 3Fc. The radio's harmonic filter is outside this IP.
 
 Four project rows are not met, all on the excursion of the bottom plates past the
-macro's rails: 0.277 V in steady state with all cells at Fc/3 (swing_fc3, ss_cold), and
-in the first periods after the enable 0.449 V at peak, 0.754 V with all cells at Fc/3
-and 0.318 V in the mixed code (turnon_peak, turnon_fc3 and turnon_mixed, all at
-ss_cold). The plates float through the dead time while the primaries' current flows the
+macro's rails: 0.231 V in steady state with all cells at Fc/3 (swing_fc3, ss_cold), and
+in the first periods after the enable 0.474 V at peak and 0.753 V with all cells at
+Fc/3 (turnon_peak and turnon_fc3, at ss_cold) and 0.476 V in the mixed code
+(turnon_mixed, tt sample 4). The plates float through the dead time while the primaries' current flows the
 wrong way, until a drain junction clamps them. Four attempts on swing_fc3 and three on
 the turn-on rows are recorded in the design notes, among them a turn-on ramp that met
 the row on the bench and is not built for its CPU time, and the rows stay in
-`signoff/pending`. After pd the plates also go 0.15 to 0.50 V past the macro's rails
-(off_past_v of the wake-up bench, 0.50 V at ff_hot) while the held NMOS carries the
+`signoff/pending`. After pd the plates also go 0.17 to 0.53 V past the macro's rails
+(off_past_v of the wake-up bench, 0.53 V at ff_hot) while the held NMOS carries the
 primaries' ring-down current; no row holds it, and it too is listed in
 `signoff/pending`.
 
@@ -272,7 +272,7 @@ eight MIM halves with each bottom plate straight to its driver, the decoupling, 
 vdd and vss straps, substrate taps and a guard ring around the final stages. The three
 banks use the same cell, so they match by construction, and the four units are
 identical in shape and surroundings, with dummies at the ends. The bank is 265.96 um by
-65.79 um (17,498 um2). Each driver also carries the 2 um by 1 um bleed NMOS beside its
+64.79 um (17,232 um2). Each driver also carries the 2 um by 1 um bleed NMOS beside its
 final NMOS, its gate on a met1 rail along the lower edge. `make layout` draws it, extracts it with capacitance only and
 merges each device's parallel fingers (`layout/merge_fingers.py`), because signoff's
 own extraction gives one device for every finger and made a whole-circuit run three
@@ -291,9 +291,9 @@ unit's current, 4.6 mA mean and 11.4 mA peak when the supply drew 97 mW at tt; w
 125 mW of today's combiner that scales to about 6 mA mean and 15 mA peak, about
 1.5 mA/um against the kit's 10.2 mA/um (hand estimates).
 
-Magic's extraction adds about 32 fF of met4-over-met3 capacitance inside each 18.91 um MIM
-half on top of the cap_mim_m3_1 model (seen on a lone half drawn by `layout/mim_lone.tcl`),
-so every extracted run counts the bank about 4.4% high. `layout/strip_mim.py` writes the
+Magic's extraction adds about 29 fF of met4-over-met3 capacitance inside each 17.91 um MIM
+half on top of the cap_mim_m3_1 model (28.9 fF on a lone half drawn by `layout/mim_lone.tcl`),
+so every extracted run counts the bank about 4.5% high. `layout/strip_mim.py` writes the
 extraction with that coupling taken off, and the array bench runs both and prints
 pout_nomim_dbm beside array_pout (see `signoff/pending`, where the tool item stays open).
 
@@ -315,18 +315,20 @@ are in the results table above.
 | buffer, divider and twelve muxes | 4 mW | 5.3 mW | the three above |
 | power-down current at ff_hot | 20 uA | see pd_current above | pd bench |
 
-The mux figure is from `signoff sim signoff/txpa.toml driver_fc --corner tt` at commit
-7618461, the buffer and divider figures from inbuf_start in the clean-clone run at
-5fba7c8. The fixed blocks are 1.3 mW over their first-cut share. The mux was redrawn
+The mux figure is from `signoff sim signoff/txpa.toml driver_fc --corner tt` at commits
+7618461 and 0c4a433 (the same 0.258 mW with either unit), the buffer and divider figures
+from inbuf_start in the clean-clone run at 5fba7c8. The fixed blocks are 1.3 mW over their first-cut share. The mux was redrawn
 with 39 devices instead of 42 and draws 0.258 mW a cell at Fc against 0.364 (design
 notes); the rest of the 4 mW would leave about 0.15 mW a mux, and the 2Fc/3 mode gives
 every mux a third input, so it stays open until that mux is drawn. The mux dead time
 spans 18.1 to 71.8 ps over the corners against 30 to 60 ps (rising and falling gaps of
 28.1 and 38.9 ps at tt, 47.4 and 71.8 at ss_hot, 30.0 and 62.6 at ss_cold, 18.1 and 24.7
-at ff_hot), and the driver's Fc duty at the plate is 47.9 to 48.7% against 48 to 52%
-(48.2% at tt, 47.9% at ss_hot). A gate-delay skew follows the ss-to-ff delay ratio of
-2 to 3.5, which is wider than the 2:1 window, and an RC delay tried in its place was no
-better (design notes). These three budgets stay open in `signoff/pending`.
+at ff_hot), and the driver's Fc duty at the plate is 48.2 to 48.9% against 48 to 52%
+(driver_fc at commit 0c4a433, with the 1.3 pF unit; 47.9 to 48.7% with 1.45 pF). A
+gate-delay skew follows the ss-to-ff delay ratio of 2 to 3.5, which is wider than the
+2:1 window, and an RC delay tried in its place was no better (design notes). The fixed
+power and the dead time stay open in `signoff/pending`, and so does the duty until the
+crossed corners are run again with the 1.3 pF unit.
 
 ## Real-number model
 
@@ -347,11 +349,11 @@ banks' switched sources with the closed-form SFDR of phase interleaving under
 amplitude and phase mismatch (Zhang and Chen, Section II.C, eqs. (14) and (19), with
 one bank in error and the phase error taken at Fc/3) from -60 to -20 dBc, for row
 model_sfdr. The model reads the peak output 0.06 to 0.36 dB below the transistors
-(0.357 dB at ss_hot) and the peak efficiency 0.3 to 1.8 points above them
-(`doc/model_agreement.csv`, bench model at every corner at commit 3ddcda5), and it is
-within 0.015 dB of the closed forms over the grid (`signoff run signoff/txpa.toml` at commit 7618461). Its enable delay is a typical value
+(0.359 dB at ss_hot) and the peak efficiency 0.4 to 1.8 points above them
+(`doc/model_agreement.csv`, bench model at every corner at commit 0c4a433), and it is
+within 0.015 dB of the closed forms over the grid (`signoff run signoff/txpa.toml` at commit 0c4a433). Its enable delay is a typical value
 (`signoff/pending`), and with the planted short-overlap fault it counts more crowbar
-current than the transistors show (27.7 against 9.0 mW more at tt,
+current than the transistors show (27.4 against 8.8 mW more at tt,
 `doc/fault_shsmux_model.csv`). `make
 model-records` writes the back-off curve over all 81 codes, the spur map against bank
 mismatch, the agreement at every corner and that fault's shift of the model's figures.

@@ -3,7 +3,7 @@
 daybreak_txpa is a transmit power amplifier macro for a 915 MHz IoT radio on SKY130,
 built from 1.8 V devices only. Three banks of four switched-capacitor cells drive the
 three primaries of an off-chip series transformer combiner into a 50 ohm load. Each
-cell switches the bottom plate of its 1.45 pF MIM unit with the carrier (Fc), with a
+cell switches the bottom plate of its 1.3 pF MIM unit with the carrier (Fc), with a
 50%-duty square wave at Fc/3, or holds it at vss. The third harmonic of the Fc/3 wave
 is the carrier at one third of full amplitude, so every code between full power and
 off is made by selecting Fc, Fc/3 or off for each of four cell positions, without
@@ -39,9 +39,9 @@ transistor level, with the sequencer's synthesised gate netlist as kit transisto
 Each primary runs from txo_k to rtn_k, so its RF current closes beside its own pin and
 not through the macro's vss lead. Every figure assumes the package of
 `bench/package.spice` and `bench/combiner.spice`: each of txo_k and rtn_k is one bond
-wire, both of them counted in the primary's 4.69 nH, and two bond wires in parallel in
+wire, both of them counted in the primary's 5.24 nH, and two bond wires in parallel in
 each of vdd, vss, vddc and vssc (0.5 nH and 0.05 ohm a lead). At peak the macro's vss
-moves by -0.036 to +0.045 V against the board at tt and by -0.031 to +0.050 V at
+moves by -0.036 to +0.046 V against the board at tt and by -0.029 to +0.050 V at
 ff_hot (vss_min_v and vss_max_v of the peak bench).
 
 The txo pins swing well either side of vss. Over the whole of each run, turn-on
@@ -49,12 +49,12 @@ included, at ff_hot (extracted array, rest schematic, mismatch samples included)
 
 | mode | txo highest | txo lowest |
 |---|---|---|
-| all cells at Fc (peak) | +3.42 V | -3.23 V |
-| all cells at Fc/3 (fc3) | +1.84 V | -2.12 V |
-| two at Fc, two at Fc/3 (mixed) | +2.66 V | -2.52 V |
+| all cells at Fc (peak) | +3.54 V | -3.36 V |
+| all cells at Fc/3 (fc3) | +1.87 V | -2.00 V |
+| two at Fc, two at Fc/3 (mixed) | +2.70 V | -2.61 V |
 
 (txo_max_v and txo_min_v of the peak, fc3 and mixed benches, `signoff run
-signoff/txpa.toml` at commit 7618461; at tt +3.21 and -3.07 V at peak.) The 2Fc/3 mode
+signoff/txpa.toml` at commit 0c4a433; at tt +3.40 and -3.25 V at peak.) The 2Fc/3 mode
 is not built yet, and its range is not given. A pad that carries txo must have clamps
 that stay off over the whole range: an n+ diode to vss, for example, would conduct on
 every cycle.
@@ -137,11 +137,11 @@ n_Fc3 count the positions at Fc and at Fc/3. The 81 codes give eleven distinct
 amplitudes from -21.6 dB to full scale. The curve below is the model's, over all 81
 codes at tt and at ss_hot, the corner of the lowest Fc/3 efficiency, with the model's
 parameters from its own characterisation at each corner. The line joins the best code
-of each level. With all cells at Fc the model gives 48.8% at tt and 43.1% at ss_hot,
-and with all cells at Fc/3 (-9.5 dB) 25.9% and 22.8%. Where codes share a level, the
-Fc/3 code is the better one: at -9.5 dB one cell at Fc with one at Fc/3 gives 20.3% at
-tt (`make model-records` at commit ef41c4e, `doc/model_backoff.csv`). The model reads
-the peak efficiency 0.3 to 1.8 points above the transistors (43.1% against 42.4% at
+of each level. With all cells at Fc the model gives 48.6% at tt and 43.1% at ss_hot,
+and with all cells at Fc/3 (-9.5 dB) 26.0% and 23.1%. Where codes share a level, the
+Fc/3 code is the better one: at -9.5 dB one cell at Fc with one at Fc/3 gives 20.8% at
+tt (`make model-records` at commit 0c4a433, `doc/model_backoff.csv`). The model reads
+the peak efficiency 0.4 to 1.8 points above the transistors (43.1% against 42.3% at
 ss_hot, `doc/model_agreement.csv`), so the rows above, from the transistors, are the
 binding figures.
 
@@ -150,10 +150,10 @@ binding figures.
 ## Spectrum and spurs
 
 The spectra below are of the load voltage over the last two Fc/3 periods of the peak
-and fc3 runs at tt (extracted array, rest schematic, `make plots` at commit ef41c4e). With all cells at Fc the only
-tones are the carrier and its harmonics. The third harmonic reaches the load 12.3 dB
-(ff_hot) to 44.5 dB (ss_cold) below the carrier, 13.8 dB at tt (harm3_dbc of the peak
-bench, `signoff run signoff/txpa.toml` at commit 7618461),
+and fc3 runs at tt (extracted array, rest schematic, `make plots` at commit 0c4a433). With all cells at Fc the only
+tones are the carrier and its harmonics. The third harmonic reaches the load 12.9 dB
+(ff_hot) to 40.6 dB (ss_cold) below the carrier, 14.3 dB at tt (harm3_dbc of the peak
+bench, `signoff run signoff/txpa.toml` at commit 0c4a433),
 because the series combiner passes 3Fc; the radio's harmonic filter must take it off,
 as it is outside this macro. With all cells at Fc/3 the Fc/3 and 2Fc/3 tones cancel in
 the combiner, and the spur rows above give their worst level under mismatch. Lines at
@@ -165,14 +165,14 @@ period, and they show how far the two-period window is from that steady state.
 The Fc/3 and 2Fc/3 tones depend on how well the three banks match. The model gives
 them against one bank's amplitude and phase error; at the bank sources they follow the
 closed-form SFDR of phase interleaving (Zhang and Chen, Section II.C, eqs. (14) and
-(19)) within 0.015 dB (row model_sfdr, `signoff run signoff/txpa.toml` at commit 7618461). At the load the combiner takes about
+(19)) within 0.015 dB (row model_sfdr, `signoff run signoff/txpa.toml` at commit 0c4a433). At the load the combiner takes about
 29 dB off the Fc/3 tone of an amplitude error. The 2Fc/3 tone at the load stays near
 -67 dBc for amplitude errors and rises to about -50 dBc for the larger phase errors,
 above the sources' own 2Fc/3 tone, so at the load it is not set by the sources alone.
 With small errors the model's own residue sets a floor near -57 dBc at the sources,
 because its characterised divider delays differ from bank to bank; the SFDR check sets
 them equal. A 1% amplitude error or a 5.2 ps delay of one bank (0.6 degrees at Fc/3)
-gives about -40 dBc at the bank sources (`make model-records` at commit ef41c4e,
+gives about -40 dBc at the bank sources (`make model-records` at commit 0c4a433,
 `doc/model_spur_map.csv`).
 
 ![Spur level against bank mismatch](model_spur_map.png)
@@ -190,12 +190,12 @@ drivers start: from pd's release until the divider runs, the sequencer's `bleed`
 output turns on a 2 um by 1 um NMOS on every plate, which takes them down over about
 12 ns, and the muxes' `hold` input keeps both final devices off until the divider is
 released. The load's peak voltage from pd's release until `drv_en` rises is 32 to
-37 mV over the four corners (row burst, limit 0.1 V), against 1.37 V at tt when one
+36 mV over the four corners (row burst, limit 0.1 V), against 1.37 V at tt when one
 edge of `awake` pulled all twelve plates down at once. The first periods after the
-enable overshoot the macro's rails by up to 0.28 V (ss_cold, row turnon_wake). With
-all cells at Fc or all at Fc/3 the turn-on overshoot is larger, up to 0.45 and 0.75 V
+enable overshoot the macro's rails by up to 0.29 V (ss_cold, row turnon_wake). With
+all cells at Fc or all at Fc/3 the turn-on overshoot is larger, up to 0.47 and 0.75 V
 at ss_cold (rows turnon_peak and turnon_fc3, open in signoff/pending). The figures of
-this paragraph are from `signoff run signoff/txpa.toml` at commit 7618461 (extracted
+this paragraph are from `signoff run signoff/txpa.toml` at commit 0c4a433 (extracted
 array, rest schematic). The plot shows the wake-up at tt with positions 0 and 1 at Fc
 and 2 and 3 at Fc/3.
 
@@ -205,17 +205,17 @@ A mode change while transmitting drops `drv_en` and `ready` on the next ref_clk 
 loads the new code one edge later and raises both one edge after that. Each bank stops and
 starts on a fall of its own phase, so every cell begins and ends with a whole pulse.
 The recorded change from positions 0 and 1 at Fc and 2 and 3 at Fc/3 to the reverse
-(`make mode-change` at commit 3ddcda5, tt, extracted array and the rest schematic) shows
-no runt: the shortest pulse on any bottom plate is 503.5 ps, against 437 ps for 40% of
+(`make mode-change` at commit 0c4a433, tt, extracted array and the rest schematic) shows
+no runt: the shortest pulse on any bottom plate is 506.7 ps, against 437 ps for 40% of
 a carrier period. `ready` stays below 0.03 V through HOLD, `sel` moves 20.1 ns after
 `drv_en` falls and 20.1 ns before it rises again, and the output is within 0.5 dB of its
-new level 10.9 ns after `drv_en` rises (14.26 dBm before and after, as both codes give
-the same amplitude). At ss_hot the first rising edge of a plate after each enable is
-not monotonic: the plate rises to 0.86 V through the dead time, falls back to 0.79 V
-and only then rises with the PMOS, which a half-supply threshold reads as a 15 to 24 ps
-pulse on 10 plates (`signoff sim signoff/txpa.toml mode_change --corner ss_hot` at commit
-ef41c4e). It is the turn-on overshoot of the rows above and stays open in
-`signoff/pending`.
+new level 10.9 ns after `drv_en` rises (14.20 dBm before and after, as both codes give
+the same amplitude). At ss_hot (`signoff sim signoff/txpa.toml mode_change --corner
+ss_hot` at commit 0c4a433) the last pulse of bank 1's Fc cells before the stop is 408 ps,
+and the first rising edge of a plate after each enable is not monotonic: the plate rises
+to about 0.81 V through the dead time, falls back and only then rises with the PMOS, which
+a half-supply threshold reads as pulses of 2 to 34 ps on 5 plates. Both stay open in
+`signoff/pending`; the second is the turn-on overshoot of the rows above.
 
 ![Mode change at tt](mode_change.png)
 
@@ -229,9 +229,9 @@ ref_clk running is 5.2 uA at ff_hot (row pd_current, limit 20 uA). In power-down
 the bottom plates float and charge towards vdd through the final PMOS leakage over some
 hundreds of nanoseconds, which is why the bleed devices bring them down at the next
 wake-up. Just
-after pd, while the held NMOS carries the ring-down current, the plates go 0.15 to
-0.50 V past the macro's rails (0.50 V at ff_hot, off_past_v of the wake-up bench at
-commit 7618461), which no row holds and which stays open in `signoff/pending`.
+after pd, while the held NMOS carries the ring-down current, the plates go 0.17 to
+0.53 V past the macro's rails (0.53 V at ff_hot, off_past_v of the wake-up bench at
+commit 0c4a433), which no row holds and which stays open in `signoff/pending`.
 
 ## Supply
 
@@ -245,17 +245,17 @@ clock path's vddc, near 410 MHz. About 8 pF a bank is drawn in the array. With t
 return pins the carrier current of the PMOS half-cycles closes through that
 decoupling, so the ripple of the macro's vdd against its vss at peak is 70 to 82 mV
 over the corners, 82 mV at ss_hot (row ripple_peak, limit 100 mV; `signoff run
-signoff/txpa.toml` at commit 7618461). Supply
+signoff/txpa.toml` at commit 0c4a433). Supply
 power is taken at the source, so the package loss is counted in every efficiency.
 
 ## Area
 
-The drawn bank array is 265.96 um by 65.79 um (17,498 um2, figure area_um2 of
-`signoff/txpa_array.toml`), and the macro holds three of them (52,500 um2). The rest of the macro is not drawn yet, and its area is an estimate:
+The drawn bank array is 265.96 um by 64.79 um (17,232 um2, figure area_um2 of
+`signoff/txpa_array.toml`), and the macro holds three of them (51,700 um2). The rest of the macro is not drawn yet, and its area is an estimate:
 
 | part | area, um2 | basis |
 |---|---|---|
-| three bank arrays | 52,500 | drawn |
+| three bank arrays | 51,700 | drawn |
 | core decoupling, 1 nF | 130,000 | thin-oxide MOS capacitance, about 7.7 fF/um2 |
 | clock-path decoupling, 150 pF | 19,500 | the same |
 | twelve muxes | 1,900 | 468 devices |
@@ -280,9 +280,9 @@ state, and would say so.
 
 | plot | generator | run |
 |---|---|---|
-| model_backoff.png | model/backoff.py (`make model-records` at commit ef41c4e) | model, characterised by signoff sim signoff/txpa.toml model at tt and ss_hot at commit 3ddcda5 (the same circuits) |
-| spectrum.png, wake.png | tools/plots.py (`make plots`) | signoff sim of peak, fc3 and wake at tt, commit ef41c4e, extracted array and the rest schematic |
-| model_spur_map.png | model/spur_map.py (`make model-records` at commit ef41c4e) | model, characterised at tt at commit 3ddcda5 |
-| mode_change.png | model/mode_change.py (`make mode-change`) | signoff sim of mode_change at tt, commit 3ddcda5, extracted array and the rest schematic |
-| combiner_sweep.png | model/combiner_sweep.py (`make combiner-sweep` at commit ef41c4e) | model, characterised at tt, ss_hot and ss_cold at commit 3ddcda5 |
-| txpa_array.png | tools/layout_png.py (`make layout-png`) | the drawn array, commit 3ddcda5 |
+| model_backoff.png | model/backoff.py (`make model-records` at commit 0c4a433) | model, characterised by signoff sim signoff/txpa.toml model at tt and ss_hot at commit 0c4a433 |
+| spectrum.png, wake.png | tools/plots.py (`make plots`) | signoff sim of peak, fc3 and wake at tt, commit 0c4a433, extracted array and the rest schematic |
+| model_spur_map.png | model/spur_map.py (`make model-records` at commit 0c4a433) | model, characterised at tt at commit 0c4a433 |
+| mode_change.png | model/mode_change.py (`make mode-change`) | signoff sim of mode_change at tt, commit 0c4a433, extracted array and the rest schematic |
+| combiner_sweep.png | model/combiner_sweep.py (`make combiner-sweep`; the script at commit 0c4a433, run with seven model runs at once) | model, characterised at tt, ss_hot and ss_cold at commit 0c4a433 |
+| txpa_array.png | tools/layout_png.py (`make layout-png`) | the drawn array, commit 0c4a433 |

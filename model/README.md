@@ -211,7 +211,8 @@ model read 15.18 dBm against the transistors' 15.68 dBm: the mux and pre-driver 
 each edge, which the held cell on its ideal rails did not show. With the supply stretch and
 the buffer-fed clock the model read 0.119, 0.405, 0.364 and 0.060 dB on the old mux
 (`signoff sim signoff/txpa.toml model` at commit 1b66c72), and 0.116, 0.357, 0.220 and
-0.060 dB with the 39-device mux (`signoff run signoff/txpa.toml` at commit 7618461).
+0.060 dB with the 39-device mux (`signoff run signoff/txpa.toml` at commit 7618461), and
+0.116, 0.359, 0.218 and 0.058 dB with the 1.3 pF units (the same at commit 0c4a433).
 
 ## Combiner and bank sweep
 
@@ -253,49 +254,47 @@ with the margins that the model showed against the transistors with today's comb
 
 ### Choice
 
-The unit is 1.45 pF (5.8 pF a bank), Lp 4.69 nH, Ls 2.91 nH and ctune 3.466 pF (candidate
-u1.45_r16_lp0.9). Each primary is resonant with its bank at the MIM's high corner, so it is 10%
-capacitive at tt, and sees 16 ohm at Fc with the secondary loop tuned. The model's figures with
-the present output stage, from the record:
+The unit is 1.3 pF (5.2 pF a bank), Lp 5.24 nH, Ls 2.58 nH and ctune 3.909 pF (candidate
+u1.3_r16_lp0.9). Each primary is resonant with its bank at the MIM's high corner, so it is 10%
+capacitive at tt, and sees 16 ohm at Fc with the secondary loop tuned.
+
+It was chosen in two steps. The first sweep (model characterised on the array of 2.0 pF units
+at commit e25af3a) chose 1.45 pF with Lp 4.69 nH, Ls 2.91 nH and ctune 3.466 pF: 15.03 dBm at
+ss_cold, 119.4 mW at tt, 22.1% at Fc/3 and 41.3% at peak at worst, but 31.5% with all cells at
+2Fc/3 at ss_hot, and no candidate then met 33% there without losing the peak. The model then
+gained the supply stretch of the mux and pre-driver and was characterised on the 39-device mux
+and the 1.45 pF array, and the sweep was run again, with its scaling taken from the drawn unit
+(design notes). That sweep (characterised at commit 3ddcda5, script at 12566f0) read the
+1.45 pF choice at 32.61% with all cells at 2Fc/3 at ss_hot, and put eight candidates above
+every target. The 1.3 pF one keeps the 16 ohm load and the high-corner tuning:
 
 | corner | code | pout dBm | eff % | pdc mW | primary rms mA | txo V |
 |---|---|---|---|---|---|---|
-| tt | FFFF | 17.57 | 47.9 | 119.4 | 36.5 | -2.12 to 2.27 |
-| tt | TTTT | 8.29 | 25.7 | 26.2 | 17.4 | -1.41 to 1.47 |
-| tt | GGGG | 14.16 | 38.8 | 67.3 | 30.7 | -2.46 to 2.27 |
-| ss_hot | FFFF | 15.18 | 41.3 | 79.8 | 27.8 | -1.32 to 1.61 |
-| ss_hot | TTTT | 6.74 | 22.1 | 21.4 | 16.0 | -1.14 to 1.27 |
-| ss_hot | GGGG | 11.74 | 31.5 | 47.5 | 24.7 | -1.98 to 1.66 |
-| ss_cold | FFFF | 15.03 | 41.3 | 77.0 | 27.5 | -1.36 to 1.63 |
-| ss_cold | TTTT | 7.15 | 24.6 | 21.1 | 16.4 | -1.18 to 1.29 |
-| ss_cold | GGGG | 11.75 | 33.4 | 44.8 | 24.5 | -2.08 to 1.66 |
+| tt | FFFF | 17.51 | 48.5 | 116.1 | 35.8 | -2.24 to 2.37 |
+| tt | TTTT | 8.18 | 26.0 | 25.3 | 16.4 | -1.44 to 1.49 |
+| tt | GGGG | 14.09 | 39.3 | 65.1 | 29.3 | -2.52 to 2.34 |
+| ss_hot | FFFF | 15.31 | 43.1 | 78.8 | 27.7 | -1.46 to 1.65 |
+| ss_hot | TTTT | 6.74 | 23.1 | 20.4 | 14.9 | -1.18 to 1.28 |
+| ss_hot | GGGG | 11.92 | 33.5 | 46.5 | 23.9 | -1.81 to 1.68 |
+| ss_cold | FFFF | 15.04 | 42.4 | 75.2 | 27.1 | -1.47 to 1.65 |
+| ss_cold | TTTT | 7.13 | 25.6 | 20.1 | 15.3 | -1.23 to 1.29 |
+| ss_cold | GGGG | 11.78 | 34.8 | 43.3 | 23.3 | -2.02 to 1.63 |
 
-Today's combiner gives 16.28, 14.28 and 14.22 dBm at peak, 19.5, 16.5 and 19.9% with all cells
-at Fc/3 and 31.9, 25.7 and 27.6% with all cells at 2Fc/3 at tt, ss_hot and ss_cold, with 95.9 mW
-at tt. The choice meets every target but the all-2Fc/3 one in the model: 15.03 dBm at ss_cold,
-119.4 mW at tt, 22.1% at Fc/3 and 41.3% at peak at worst. All cells at 2Fc/3 give 31.5% at ss_hot,
-1.5 points short of 33%.
+Against 1.45 pF in the same sweep it gives 0.87 points more with all cells at 2Fc/3 at ss_hot
+(33.48 against 32.61%) and 0.3 points more at Fc/3 there, for 0.06 dB less peak output at
+ss_cold (15.04 against 15.10 dBm), and its primaries carry 9.6 mA rms at Fc/3 with all cells
+at Fc/3 against 10.7 mA. Today's combiner of 2.0 pF units and 3.8 nH primaries reads 14.17 dBm
+at ss_cold, 17.4% at Fc/3 and 26.0% at 2Fc/3 at ss_hot in that sweep. A lower load raises
+the output and the supply power together, and 13 ohm misses the supply target at tt.
 
-The peak output at ss_cold and the supply power at tt bound the load between them. A lower
-load raises both (16 ohm gives 15.03 dBm and 119 mW, 14.5 ohm 15.12 dBm and 125 mW), so 16 ohm is
-the lowest load that keeps the supply target with its margin. A smaller bank with a larger Lp
-lowers the circulating current: all cells at Fc/3 at tt carry 10.5 mA rms at Fc/3 in each primary
-against 14.7 mA today, and all at 2Fc/3 12.6 and 12.0 mA at 2Fc/3 and 4Fc/3 against 18.0 and
-13.8 mA. It also costs output at the slow corners, where each cell's final stage is 11 to 16 ohm
-against 11 ohm at tt. Tuning Lp to the MIM's high corner returns 0.12 to 0.17 dB there. No
-combiner reaches 33% with all cells at 2Fc/3 at ss_hot and keeps the peak: the best is 33.1% with
-0.95 pF units (u0.95_r16_lp0.9), which gives 14.61 dBm at worst.
+`make combiner-sweep` on the 1.3 pF array (characterised at commit 0c4a433,
+`doc/combiner_sweep.csv`) reads the choice within 0.01 dB and 0.1 points of the sweep that chose
+it: 15.04 dBm at ss_cold, 116.2 mW at tt, 23.1% at Fc/3 and 33.47% with all cells at 2Fc/3 at
+ss_hot at worst (34.78% at ss_cold, 39.34% at tt), so every model target is met. The model
+reads efficiency 0.4 to 1.8 points above the transistors at peak, which the 33% allows for.
 
-With the MIM at the kit's low value the choice gives 14.85 dBm at ss_cold against 15.03 dBm,
-because its Lp is tuned to the high value, and 17.38 dBm and 118.6 mW at tt. That crossing (slow
-devices with a low MIM) lies outside the locked corners. Today's combiner moves by under 0.1 dB
-at peak either way.
-
-The output stage is the better lever for the 2Fc/3 mode. With the final stage and its
-pre-drivers 1.3 times wider, the choice gives 32.96% with all cells at 2Fc/3 at ss_hot and
-15.56 dBm at ss_cold, but 130.0 mW at tt. A 1.1 pF unit with Lp 6.19 nH, Ls 2.45 nH and ctune
-4.116 pF (u1.1_r18_lp0.9, 18 ohm) then meets every target in the model: 33.22% at ss_hot with all
-cells at 2Fc/3, 15.12 dBm at ss_cold, 119.6 mW at tt and 21.5% at Fc/3 at worst. On today's
-combiner the wider stage adds 0.38 dB at ss_cold and 0.9 points at 2Fc/3 at ss_hot. The unit is
-redrawn once, so it must be chosen together with the output stage: 1.45 pF with the present
-stage, 1.1 pF with one 1.3 times wider.
+With the MIM at the kit's low value the choice gives 14.82 dBm at ss_cold and 31.9% with all
+cells at 2Fc/3 at ss_hot, because its Lp is tuned to the high value; that crossing (slow devices
+with a low MIM) lies outside the locked corners. With the final stage and its pre-drivers 1.3
+times wider it would give 15.57 dBm at ss_cold and 34.8% at 2Fc/3 at ss_hot, but 126.7 mW at
+tt; that stage is a what-if of the model and not the circuit.
