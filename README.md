@@ -35,7 +35,7 @@ over the corners and mismatch samples of one run. Rows that are not met are also
 listed, with their reason, in `signoff/pending`.
 
 <!-- results: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit 5fba7c8; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit c37d949, held to two cores; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
 'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the
 extracted bank array in all three bank positions with every other block on the schematic, the
 block benches are on the schematic, and array_pout is the extracted array alone. model_peak
@@ -45,45 +45,52 @@ the seq rows come from the sequencer's RTL, its gate netlist and its routed layo
 
 | row | figure | limit | worst | where | view | runs | status |
 |---|---|---|---|---|---|---|---|
-| pout_peak | peak.pout_dbm | >= 14 | 14.07 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| eff_peak | peak.eff_pct | >= 25 | 38.35 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| pdc_peak | peak.pdc_mw | <= 160 | 96.77 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
-| eff_fc3 | fc3.eff_pct | >= 15 | 16.27 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
-| eff_fc3_stretch (stretch) | fc3.eff_pct | >= 22 | 16.27 % | ss_hot | extracted txpa_array, rest schematic | 4 | printed |
-| spur_fc3 | fc3.spur_dbc | <= -30 | -35.86 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| spur_mixed | mixed.spur_dbc | <= -30 | -48.53 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -35.86 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
-| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -48.53 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | printed |
+| pout_peak | peak.pout_dbm | >= 14 | 15.26 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| eff_peak | peak.eff_pct | >= 25 | 41.34 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pdc_peak | peak.pdc_mw | <= 160 | 123.9 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
+| eff_fc3 | fc3.eff_pct | >= 15 | 22.95 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| eff_fc3_stretch (stretch) | fc3.eff_pct | >= 22 | 22.95 % | ss_hot | extracted txpa_array, rest schematic | 4 | printed |
+| spur_fc3 | fc3.spur_dbc | <= -30 | -39.47 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_mixed | mixed.spur_dbc | <= -30 | -43.52 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | pass |
+| spur_fc3_stretch (stretch) | fc3.spur_dbc | <= -40 | -39.47 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | printed |
+| spur_mixed_stretch (stretch) | mixed.spur_dbc | <= -40 | -43.52 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | printed |
 | wake | wake.wake_ns | <= 250 | 92.9 ns | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
-| pd_current | pd.idd_ua | <= 20 | 6.047 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
-| function_tt | wake.pout_dbm | >= 10 | 12.87 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
-| function | wake.pout_dbm | >= 10 | 11.12 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pd_current | pd.idd_ua | <= 20 | 5.175 uA | ff_hot | extracted txpa_array, rest schematic | 1 | pass |
+| function_tt | wake.pout_dbm | >= 10 | 14.2 dBm | tt | extracted txpa_array, rest schematic | 1 | pass |
+| function | wake.pout_dbm | >= 10 | 12.33 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
 | inbuf_start | inbuf_start.settle_ns | <= 40 | 16.39 ns | ss_hot | schematic | 4 | pass |
 | inbuf_loop | inbuf_loop.pm_deg | >= 60 | 88.68 deg | ss_cold | schematic | 4 | pass |
-| model_peak | model.error_db | <= 0.5 | 0.2313 dB | ss_hot | model against extracted txpa_array, rest schematic | 4 | pass |
-| model_sfdr | sfdr.error_db | <= 0.5 | 0.0243 dB | tt | model | 1 | pass |
+| model_peak | model.error_db | <= 0.5 | 0.3589 dB | ss_hot | model against extracted txpa_array, rest schematic | 4 | pass |
+| model_sfdr | sfdr.error_db | <= 0.5 | 0.0151 dB | tt | model | 1 | pass |
 | seq_bench | seq_bench.failures | <= 0 | 0 | tt | RTL, model as plant | 1 | pass |
 | seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | tt | gate netlist | 1 | pass |
-| seq_setup | seq_flow.setup_slack_ns | >= 0 | 11.26 ns | tt | routed layout | 1 | pass |
-| seq_hold | seq_flow.hold_slack_ns | >= 0 | 0.148 ns | tt | routed layout | 1 | pass |
+| seq_setup | seq_flow.setup_slack_ns | >= 0 | 11.24 ns | tt | routed layout | 1 | pass |
+| seq_hold | seq_flow.hold_slack_ns | >= 0 | 0.147 ns | tt | routed layout | 1 | pass |
 | seq_route | seq_flow.route_violations | <= 0 | 0 | tt | routed layout | 1 | pass |
-| bank_fc3 | fc3.bank_dbc | <= -30 | -36.5 dBc | ss_hot sample 1 | extracted txpa_array, rest schematic | 20 | pass |
-| bank_mixed | mixed.bank_dbc | <= -30 | -44.04 dBc | ss_cold sample 5 | extracted txpa_array, rest schematic | 20 | pass |
-| h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.3331 | tt | extracted txpa_array, rest schematic | 4 | pass |
-| pd_noclk | wake.awake_off_v | <= 0.1 | 0.05036 V | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_order | wake.pd_order_ns | >= 2 | 3.625 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.003811 V | tt | extracted txpa_array, rest schematic | 4 | pass |
-| h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.3332 | tt sample 4 | extracted txpa_array, rest schematic | 20 | pass |
-| swing_fc3 | fc3.past_v | <= 0.2 | 0.6002 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
-| swing_mixed | mixed.past_v | <= 0.2 | 0.2705 V | ff_hot sample 3 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.3912 V | ss_cold sample 1 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.3302 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
-| ripple_peak | peak.ripple_mv | <= 100 | 32.83 mV | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| phase_step | div3_phase.phase_step_ps | <= 2 | 0.856 ps | ss_hot | schematic | 4 | pass |
-| shsmux_dead_rise | shsmux_deadtime.dead_rise_ps | >= 10 | 18.16 ps | ff_hot | schematic | 4 | pass |
-| shsmux_dead_fall | shsmux_deadtime.dead_fall_ps | >= 10 | 23.06 ps | ff_hot | schematic | 4 | pass |
-| array_pout | array.pout_dbm | >= 9.23 | 10.2 dBm | ss_hot | extracted | 4 | pass |
+| pout_goal | peak.pout_dbm | >= 15 | 15.26 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| eff_peak_goal | peak.eff_pct | >= 33 | 41.34 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| pdc_peak_goal | peak.pdc_mw | <= 130 | 123.9 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
+| eff_fc3_goal | fc3.eff_pct | >= 17 | 22.95 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| bank_fc3 | fc3.bank_dbc | <= -30 | -33.46 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | pass |
+| bank_mixed | mixed.bank_dbc | <= -30 | -37.8 dBc | ss_cold sample 2 | extracted txpa_array, rest schematic | 20 | pass |
+| h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.3333 | tt | extracted txpa_array, rest schematic | 4 | pass |
+| h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.3332 | tt | extracted txpa_array, rest schematic | 4 | pass |
+| pd_noclk | wake.awake_off_v | <= 0.1 | 0.002547 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_order | wake.pd_order_ns | >= 2 | 3.501 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.003676 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.3218 | ss_cold sample 2 | extracted txpa_array, rest schematic | 20 | pass |
+| swing_fc3 | fc3.past_v | <= 0.2 | 0.2313 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| swing_mixed | mixed.past_v | <= 0.2 | 0.1801 V | ff_hot sample 4 | extracted txpa_array, rest schematic | 20 | pass |
+| turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.4764 V | tt sample 4 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| turnon_wake | wake.turnon_past_v | <= 0.3 | 0.2856 V | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
+| turnon_peak | peak.turnon_past_v | <= 0.3 | 0.4737 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
+| turnon_fc3 | fc3.turnon_past_v | <= 0.3 | 0.7527 V | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
+| burst | wake.burst_v | <= 0.1 | 0.03568 V | tt | extracted txpa_array, rest schematic | 4 | pass |
+| ripple_peak | peak.ripple_mv | <= 100 | 81.66 mV | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
+| phase_step | div3_phase.phase_step_ps | <= 2 | 0.881 ps | ss_hot | schematic | 4 | pass |
+| shsmux_dead_rise | shsmux_deadtime.dead_rise_ps | >= 10 | 18.06 ps | ff_hot | schematic | 4 | pass |
+| shsmux_dead_fall | shsmux_deadtime.dead_fall_ps | >= 10 | 24.74 ps | ff_hot | schematic | 4 | pass |
+| array_pout | array.pout_dbm | >= 9.23 | 11.3 dBm | ss_hot | extracted | 4 | pass |
 
 CPU seconds of one run of each bench against its budget, from doc/cputime.csv, which says
 which rows tools/cputime.py wrote and which were measured by hand. The runs column counts
@@ -111,7 +118,7 @@ the bench's runs in one CI run.
 
 The peak output with the extracted array is 15.26 dBm at ss_cold, 1.26 dB above the
 specification's 14 dBm and above the project's 15 dBm (row pout_goal), and the Fc/3
-efficiency 22.95% at ss_hot, 7.95 points above its 15% (`signoff run signoff/txpa.toml` at commit 0c4a433). The spur and bank rows
+efficiency 22.95% at ss_hot, 7.95 points above its 15% (the clean-clone CI run at commit c37d949). The spur and bank rows
 are judged on five mismatch samples at each corner, and the fc3 bench also runs once
 without mismatch. At peak the third carrier harmonic reaches the load 12.9 to 40.6 dB
 below the carrier over the corners (harm3_dbc of the peak bench), because the combiner
@@ -132,22 +139,28 @@ primaries' ring-down current; no row holds it, and it too is listed in
 
 ## CPU time
 
-The clean-clone run of `bash .ci/run` at commit 5fba7c8 took 144.1 CPU minutes
-(8,648 s user and system, `/usr/bin/time`) and 23.5 minutes on 8 cores, both
-configurations included (144.2 minutes at a065059, the same circuits before the macro
-decks shared one fixture), against the project's limit of 150 CPU minutes, so a 2-core
-machine needs about 75 minutes against CI's 120. It adds the model bench (its
-block decks and one transistor peak run at each corner), the SFDR check, the
-sequencer's testbench, reset test and OpenROAD flow, the mux dead-time rows and two
-more planted faults, about 17 CPU minutes in all. To make room, the wake-up run was
-capped at 20 ps and ends at 124 ns, and the sequencer was remapped from 950 to 814
-transistors (with its longer delay chain); a first clean-clone run of those benches
-with the old wake-up cap took 151 CPU minutes with other simulations on the machine
-(design notes). The earlier runs: 249 CPU minutes at commit 1008374 for
-`signoff/txpa.toml` alone, 151.5 at 61d9940, and 138.0, 153.1, 139.5 and 137.6 for four
-runs of the design of 553a375 to 062dfa5, the 153.1 on a slower machine state. The CPU
-time of one CI run moves by about 10% from run to run here, so the project's 150 is
-held without margin, and the 110 once aimed at is missed (`signoff/pending`).
+The clean-clone run of `bash .ci/run` at commit c37d949, both configurations included,
+took 92.6 CPU minutes (5,558 s user and system, `/usr/bin/time`) and 47.7 minutes
+with the whole run held to two cores (`taskset -c 0,1`, so that signoff runs two
+simulations at a time, as on CI's 2-core machines), against the 125 CPU minutes that
+leave room for the 2Fc/3 mode's bench within the project's 150. The same commit on all
+eight cores took 137.5 CPU minutes (8,250 s) and 20.9 minutes: with eight simulations at
+once each one takes more CPU time, as a bench's runs here have before (repeats differed
+by up to 30% on a shared machine, design notes), so the 2-core figure is the one that
+CI's machines see; the earlier rows of the table below were measured on eight cores.
+The two runs agree in every figure but four of the wake-up bench, which moved in their
+fourth digit (turnon_wake 0.2854 against 0.2856 V, burst 35.7 mV in both). A model bench
+run alone at tt took 113 CPU s, against 105 s at commit 91f6f6b before the model's
+supply stretch.
+
+Since commit 5fba7c8 the core runs release the divider, its retimers and `drv_en` one
+carrier period sooner and end at 32.11 ns, the power-down runs take trtol 50,
+div3_phase caps its step at 7 ps, the wake-up run steps at up to 80 ps until 60 ns
+and 20 ps after it, and the mux has 39 devices instead of 42. The return straps, the
+bleed devices, the burst measurement, the model's cell on a low supply and the txo
+prints were added. The clean-clone run at ee63f0a took 119.8 CPU minutes on eight cores,
+with other simulations on the machine, for `signoff/txpa.toml` alone, which failed there
+on model_peak before `signoff/txpa_array.toml` ran.
 
 | step | what changed | CI CPU minutes |
 |---|---|---|
@@ -156,14 +169,18 @@ held without margin, and the 110 once aimed at is missed (`signoff/pending`).
 | commit 553a375 | wake-up: retimers released with the ring and `drv_en` one cycle later, run to 128 ns | 138.0 |
 | commit a065059 | the model, the SFDR check, the sequencer's benches and flow, the mux rows and two faults added; wake-up capped at 20 ps and run to 124 ns; sequencer remapped for area | 144.2 |
 | commit 5fba7c8 | the macro decks share one fixture, the same circuits | 144.1 |
+| commit ee63f0a | return pins, bleed, new combiner and 1.45 pF unit, core release one period sooner, the power-down and div3_phase steps, the wake-up step bound | 119.8 (txpa only) |
+| commit c37d949 | the 39-device mux, the model's supply stretch, 1.3 pF units | 92.6 on two cores, 137.5 on eight |
 
-Each bench's runs and CPU budget are in `doc/cpubudget.csv`, and `doc/cputime.csv`
+Each bench's runs and CPU budget are in `doc/cpubudget.csv`, whose budgets were set
+against the 150-minute limit and have not been revised for 125, and `doc/cputime.csv`
 holds one run of each at tt and ss_hot from commit 553a375, with the benches added
-since measured by hand. The 48 core runs take about half the time, the four wake-up runs
-about a quarter and the model bench about a fifteenth. What is left to cut is work in
-each step: every device is evaluated at every step of about 13 ps, the twelve muxes are
-504 of the core's 1,100 devices and the divider's enable retimers another 144, and the
-sequencer adds 814 transistors to each wake-up and power-down run.
+since measured by hand and every clean-clone run since. The 48 core runs take about
+half the time, the four wake-up runs about a quarter and the model bench about a
+fifteenth. What is left to cut is work in each step: every device is evaluated at
+every step of about 13 ps, the twelve muxes are 468 of the core's devices and the
+divider's enable retimers another 144, and the sequencer adds 814 transistors to each
+wake-up and power-down run.
 
 ## Accuracy of the shortened runs
 
@@ -351,7 +368,7 @@ one bank in error and the phase error taken at Fc/3) from -60 to -20 dBc, for ro
 model_sfdr. The model reads the peak output 0.06 to 0.36 dB below the transistors
 (0.359 dB at ss_hot) and the peak efficiency 0.4 to 1.8 points above them
 (`doc/model_agreement.csv`, bench model at every corner at commit 0c4a433), and it is
-within 0.015 dB of the closed forms over the grid (`signoff run signoff/txpa.toml` at commit 0c4a433). Its enable delay is a typical value
+within 0.015 dB of the closed forms over the grid (the clean-clone CI run at commit c37d949). Its enable delay is a typical value
 (`signoff/pending`), and with the planted short-overlap fault it counts more crowbar
 current than the transistors show (27.4 against 8.8 mW more at tt,
 `doc/fault_shsmux_model.csv`). `make
@@ -439,7 +456,7 @@ corner), a mux whose non-overlap delay is left out (row shsmux_dead_rise at ever
 corner; it also moves the model's dead time and efficiency,
 `doc/fault_shsmux_model.csv`), a MIM half drawn small in the bank array (LVS against
 the schematic) and a one-cycle HOLD in the sequencer (row seq_bench). In the CI runs at
-a065059 and 5fba7c8 each was caught.
+a065059, 5fba7c8 and c37d949 each was caught.
 
 ## Ports of txpa_top
 

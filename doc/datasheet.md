@@ -53,8 +53,8 @@ included, at ff_hot (extracted array, rest schematic, mismatch samples included)
 | all cells at Fc/3 (fc3) | +1.87 V | -2.00 V |
 | two at Fc, two at Fc/3 (mixed) | +2.70 V | -2.61 V |
 
-(txo_max_v and txo_min_v of the peak, fc3 and mixed benches, `signoff run
-signoff/txpa.toml` at commit 0c4a433; at tt +3.40 and -3.25 V at peak.) The 2Fc/3 mode
+(txo_max_v and txo_min_v of the peak, fc3 and mixed benches in the clean-clone CI run at
+commit c37d949; at tt +3.40 and -3.25 V at peak.) The 2Fc/3 mode
 is not built yet, and its range is not given. A pad that carries txo must have clamps
 that stay off over the whole range: an n+ diode to vss, for example, would conduct on
 every cycle.
@@ -82,49 +82,56 @@ array in every bank position, the rest on the schematic), schematic, model, or t
 sequencer's RTL, gate netlist or routed layout.
 
 <!-- rows: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit 5fba7c8.
+Written by tools/results.py from the clean-clone run of bash .ci/run at commit c37d949, held to two cores.
 
 | row | limit | worst | corner | margin | view | status |
 |---|---|---|---|---|---|---|
-| pout_peak | >= 14 dBm | 14.07 dBm | ss_cold | +0.0746 dBm | extracted txpa_array, rest schematic | pass |
-| eff_peak | >= 25 % | 38.35 % | ss_cold | +13.3 % | extracted txpa_array, rest schematic | pass |
-| pdc_peak | <= 160 mW | 96.77 mW | tt | +63.2 mW | extracted txpa_array, rest schematic | pass |
-| eff_fc3 | >= 15 % | 16.27 % | ss_hot | +1.27 % | extracted txpa_array, rest schematic | pass |
-| eff_fc3_stretch (stretch) | >= 22 % | 16.27 % | ss_hot | -5.73 % | extracted txpa_array, rest schematic | printed |
-| spur_fc3 | <= -30 dBc | -35.86 dBc | ss_hot sample 1 | +5.86 dBc | extracted txpa_array, rest schematic | pass |
-| spur_mixed | <= -30 dBc | -48.53 dBc | ss_hot sample 1 | +18.5 dBc | extracted txpa_array, rest schematic | pass |
-| spur_fc3_stretch (stretch) | <= -40 dBc | -35.86 dBc | ss_hot sample 1 | -4.14 dBc | extracted txpa_array, rest schematic | printed |
-| spur_mixed_stretch (stretch) | <= -40 dBc | -48.53 dBc | ss_hot sample 1 | +8.53 dBc | extracted txpa_array, rest schematic | printed |
+| pout_peak | >= 14 dBm | 15.26 dBm | ss_cold | +1.26 dBm | extracted txpa_array, rest schematic | pass |
+| eff_peak | >= 25 % | 41.34 % | ss_cold | +16.3 % | extracted txpa_array, rest schematic | pass |
+| pdc_peak | <= 160 mW | 123.9 mW | tt | +36.1 mW | extracted txpa_array, rest schematic | pass |
+| eff_fc3 | >= 15 % | 22.95 % | ss_hot | +7.95 % | extracted txpa_array, rest schematic | pass |
+| eff_fc3_stretch (stretch) | >= 22 % | 22.95 % | ss_hot | +0.952 % | extracted txpa_array, rest schematic | printed |
+| spur_fc3 | <= -30 dBc | -39.47 dBc | ss_cold sample 3 | +9.47 dBc | extracted txpa_array, rest schematic | pass |
+| spur_mixed | <= -30 dBc | -43.52 dBc | ss_cold sample 3 | +13.5 dBc | extracted txpa_array, rest schematic | pass |
+| spur_fc3_stretch (stretch) | <= -40 dBc | -39.47 dBc | ss_cold sample 3 | -0.533 dBc | extracted txpa_array, rest schematic | printed |
+| spur_mixed_stretch (stretch) | <= -40 dBc | -43.52 dBc | ss_cold sample 3 | +3.52 dBc | extracted txpa_array, rest schematic | printed |
 | wake | <= 250 ns | 92.9 ns | ss_cold | +157 ns | extracted txpa_array, rest schematic | pass |
-| pd_current | <= 20 uA | 6.047 uA | ff_hot | +14 uA | extracted txpa_array, rest schematic | pass |
-| function_tt | >= 10 dBm | 12.87 dBm | tt | +2.87 dBm | extracted txpa_array, rest schematic | pass |
-| function | >= 10 dBm | 11.12 dBm | ss_cold | +1.12 dBm | extracted txpa_array, rest schematic | pass |
+| pd_current | <= 20 uA | 5.175 uA | ff_hot | +14.8 uA | extracted txpa_array, rest schematic | pass |
+| function_tt | >= 10 dBm | 14.2 dBm | tt | +4.2 dBm | extracted txpa_array, rest schematic | pass |
+| function | >= 10 dBm | 12.33 dBm | ss_cold | +2.33 dBm | extracted txpa_array, rest schematic | pass |
 | inbuf_start | <= 40 ns | 16.39 ns | ss_hot | +23.6 ns | schematic | pass |
 | inbuf_loop | >= 60 deg | 88.68 deg | ss_cold | +28.7 deg | schematic | pass |
-| model_peak | <= 0.5 dB | 0.2313 dB | ss_hot | +0.269 dB | model against extracted txpa_array, rest schematic | pass |
-| model_sfdr | <= 0.5 dB | 0.0243 dB | tt | +0.476 dB | model | pass |
+| model_peak | <= 0.5 dB | 0.3589 dB | ss_hot | +0.141 dB | model against extracted txpa_array, rest schematic | pass |
+| model_sfdr | <= 0.5 dB | 0.0151 dB | tt | +0.485 dB | model | pass |
 | seq_bench | <= 0  | 0 | tt | +0 | RTL, model as plant | pass |
 | seq_reset | <= 0  | 0 | tt | +0 | gate netlist | pass |
-| seq_setup | >= 0 ns | 11.26 ns | tt | +11.3 ns | routed layout | pass |
-| seq_hold | >= 0 ns | 0.148 ns | tt | +0.148 ns | routed layout | pass |
+| seq_setup | >= 0 ns | 11.24 ns | tt | +11.2 ns | routed layout | pass |
+| seq_hold | >= 0 ns | 0.147 ns | tt | +0.147 ns | routed layout | pass |
 | seq_route | <= 0  | 0 | tt | +0 | routed layout | pass |
-| bank_fc3 | <= -30 dBc | -36.5 dBc | ss_hot sample 1 | +6.5 dBc | extracted txpa_array, rest schematic | pass |
-| bank_mixed | <= -30 dBc | -44.04 dBc | ss_cold sample 5 | +14 dBc | extracted txpa_array, rest schematic | pass |
-| h3_fc3 | >= 0.3 and <= 0.36  | 0.3331 | ff_hot | +0.0269 | extracted txpa_array, rest schematic | pass |
-| h3_wake | >= 0.3 and <= 0.36  | 0.3331 | tt | +0.0269 | extracted txpa_array, rest schematic | pass |
-| pd_noclk | <= 0.1 V | 0.05036 V | ss_hot | +0.0496 V | extracted txpa_array, rest schematic | pass |
-| pd_order | >= 2 ns | 3.625 ns | ff_hot | +1.63 ns | extracted txpa_array, rest schematic | pass |
-| pd_powerup | <= 0.1 V | 0.003811 V | tt | +0.0962 V | extracted txpa_array, rest schematic | pass |
-| h3_mixed | >= 0.3 and <= 0.36  | 0.3332 | tt sample 4 | +0.0268 | extracted txpa_array, rest schematic | pass |
-| swing_fc3 | <= 0.2 V | 0.6002 V | ss_cold | -0.4 V | extracted txpa_array, rest schematic | open, in signoff/pending |
-| swing_mixed | <= 0.2 V | 0.2705 V | ff_hot sample 3 | -0.0705 V | extracted txpa_array, rest schematic | open, in signoff/pending |
-| turnon_mixed | <= 0.3 V | 0.3912 V | ss_cold sample 1 | -0.0912 V | extracted txpa_array, rest schematic | open, in signoff/pending |
-| turnon_wake | <= 0.3 V | 0.3302 V | ss_cold | -0.0302 V | extracted txpa_array, rest schematic | open, in signoff/pending |
-| ripple_peak | <= 100 mV | 32.83 mV | ff_hot | +67.2 mV | extracted txpa_array, rest schematic | pass |
-| phase_step | <= 2 ps | 0.856 ps | ss_hot | +1.14 ps | schematic | pass |
-| shsmux_dead_rise | >= 10 ps | 18.16 ps | ff_hot | +8.16 ps | schematic | pass |
-| shsmux_dead_fall | >= 10 ps | 23.06 ps | ff_hot | +13.1 ps | schematic | pass |
-| array_pout | >= 9.23 dBm | 10.2 dBm | ss_hot | +0.969 dBm | extracted | pass |
+| pout_goal | >= 15 dBm | 15.26 dBm | ss_cold | +0.257 dBm | extracted txpa_array, rest schematic | pass |
+| eff_peak_goal | >= 33 % | 41.34 % | ss_cold | +8.34 % | extracted txpa_array, rest schematic | pass |
+| pdc_peak_goal | <= 130 mW | 123.9 mW | tt | +6.06 mW | extracted txpa_array, rest schematic | pass |
+| eff_fc3_goal | >= 17 % | 22.95 % | ss_hot | +5.95 % | extracted txpa_array, rest schematic | pass |
+| bank_fc3 | <= -30 dBc | -33.46 dBc | ss_cold sample 3 | +3.46 dBc | extracted txpa_array, rest schematic | pass |
+| bank_mixed | <= -30 dBc | -37.8 dBc | ss_cold sample 2 | +7.8 dBc | extracted txpa_array, rest schematic | pass |
+| h3_fc3 | >= 0.3 and <= 0.36  | 0.3333 | tt | +0.0267 | extracted txpa_array, rest schematic | pass |
+| h3_wake | >= 0.3 and <= 0.36  | 0.3332 | tt | +0.0268 | extracted txpa_array, rest schematic | pass |
+| pd_noclk | <= 0.1 V | 0.002547 V | ff_hot | +0.0975 V | extracted txpa_array, rest schematic | pass |
+| pd_order | >= 2 ns | 3.501 ns | ff_hot | +1.5 ns | extracted txpa_array, rest schematic | pass |
+| pd_powerup | <= 0.1 V | 0.003676 V | ff_hot | +0.0963 V | extracted txpa_array, rest schematic | pass |
+| h3_mixed | >= 0.3 and <= 0.36  | 0.3218 | ss_cold sample 2 | +0.0218 | extracted txpa_array, rest schematic | pass |
+| swing_fc3 | <= 0.2 V | 0.2313 V | ss_cold | -0.0313 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| swing_mixed | <= 0.2 V | 0.1801 V | ff_hot sample 4 | +0.0199 V | extracted txpa_array, rest schematic | pass |
+| turnon_mixed | <= 0.3 V | 0.4764 V | tt sample 4 | -0.176 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| turnon_wake | <= 0.3 V | 0.2856 V | ss_cold | +0.0144 V | extracted txpa_array, rest schematic | pass |
+| turnon_peak | <= 0.3 V | 0.4737 V | ss_cold | -0.174 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| turnon_fc3 | <= 0.3 V | 0.7527 V | ss_cold sample 3 | -0.453 V | extracted txpa_array, rest schematic | open, in signoff/pending |
+| burst | <= 0.1 V | 0.03568 V | tt | +0.0643 V | extracted txpa_array, rest schematic | pass |
+| ripple_peak | <= 100 mV | 81.66 mV | ss_hot | +18.3 mV | extracted txpa_array, rest schematic | pass |
+| phase_step | <= 2 ps | 0.881 ps | ss_hot | +1.12 ps | schematic | pass |
+| shsmux_dead_rise | >= 10 ps | 18.06 ps | ff_hot | +8.06 ps | schematic | pass |
+| shsmux_dead_fall | >= 10 ps | 24.74 ps | ff_hot | +14.7 ps | schematic | pass |
+| array_pout | >= 9.23 dBm | 11.3 dBm | ss_hot | +2.07 dBm | extracted | pass |
 <!-- rows: end -->
 
 Stretch rows gate nothing. A row marked open in signoff/pending is not met, and its
@@ -153,7 +160,7 @@ The spectra below are of the load voltage over the last two Fc/3 periods of the 
 and fc3 runs at tt (extracted array, rest schematic, `make plots` at commit 0c4a433). With all cells at Fc the only
 tones are the carrier and its harmonics. The third harmonic reaches the load 12.9 dB
 (ff_hot) to 40.6 dB (ss_cold) below the carrier, 14.3 dB at tt (harm3_dbc of the peak
-bench, `signoff run signoff/txpa.toml` at commit 0c4a433),
+bench, the clean-clone CI run at commit c37d949),
 because the series combiner passes 3Fc; the radio's harmonic filter must take it off,
 as it is outside this macro. With all cells at Fc/3 the Fc/3 and 2Fc/3 tones cancel in
 the combiner, and the spur rows above give their worst level under mismatch. Lines at
@@ -165,7 +172,7 @@ period, and they show how far the two-period window is from that steady state.
 The Fc/3 and 2Fc/3 tones depend on how well the three banks match. The model gives
 them against one bank's amplitude and phase error; at the bank sources they follow the
 closed-form SFDR of phase interleaving (Zhang and Chen, Section II.C, eqs. (14) and
-(19)) within 0.015 dB (row model_sfdr, `signoff run signoff/txpa.toml` at commit 0c4a433). At the load the combiner takes about
+(19)) within 0.015 dB (row model_sfdr, the clean-clone CI run at commit c37d949). At the load the combiner takes about
 29 dB off the Fc/3 tone of an amplitude error. The 2Fc/3 tone at the load stays near
 -67 dBc for amplitude errors and rises to about -50 dBc for the larger phase errors,
 above the sources' own 2Fc/3 tone, so at the load it is not set by the sources alone.
@@ -195,7 +202,7 @@ edge of `awake` pulled all twelve plates down at once. The first periods after t
 enable overshoot the macro's rails by up to 0.29 V (ss_cold, row turnon_wake). With
 all cells at Fc or all at Fc/3 the turn-on overshoot is larger, up to 0.47 and 0.75 V
 at ss_cold (rows turnon_peak and turnon_fc3, open in signoff/pending). The figures of
-this paragraph are from `signoff run signoff/txpa.toml` at commit 0c4a433 (extracted
+this paragraph are from the clean-clone CI run at commit c37d949 (extracted
 array, rest schematic). The plot shows the wake-up at tt with positions 0 and 1 at Fc
 and 2 and 3 at Fc/3.
 
@@ -230,8 +237,8 @@ the bottom plates float and charge towards vdd through the final PMOS leakage ov
 hundreds of nanoseconds, which is why the bleed devices bring them down at the next
 wake-up. Just
 after pd, while the held NMOS carries the ring-down current, the plates go 0.17 to
-0.53 V past the macro's rails (0.53 V at ff_hot, off_past_v of the wake-up bench at
-commit 0c4a433), which no row holds and which stays open in `signoff/pending`.
+0.53 V past the macro's rails (0.53 V at ff_hot, off_past_v of the wake-up bench in the
+clean-clone CI run at commit c37d949), which no row holds and which stays open in `signoff/pending`.
 
 ## Supply
 
@@ -244,8 +251,8 @@ resonance near 160 MHz, below Fc/3, with a Q near 2, and 150 pF behind 2 ohm on 
 clock path's vddc, near 410 MHz. About 8 pF a bank is drawn in the array. With the
 return pins the carrier current of the PMOS half-cycles closes through that
 decoupling, so the ripple of the macro's vdd against its vss at peak is 70 to 82 mV
-over the corners, 82 mV at ss_hot (row ripple_peak, limit 100 mV; `signoff run
-signoff/txpa.toml` at commit 0c4a433). Supply
+over the corners, 82 mV at ss_hot (row ripple_peak, limit 100 mV; the clean-clone CI
+run at commit c37d949). Supply
 power is taken at the source, so the package loss is counted in every efficiency.
 
 ## Area
