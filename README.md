@@ -344,8 +344,8 @@ at ff_hot), and the driver's Fc duty at the plate is 48.2 to 48.9% against 48 to
 (driver_fc at commit 0c4a433, with the 1.3 pF unit; 47.9 to 48.7% with 1.45 pF). A
 gate-delay skew follows the ss-to-ff delay ratio of 2 to 3.5, which is wider than the
 2:1 window, and an RC delay tried in its place was no better (design notes). The fixed
-power and the dead time stay open in `signoff/pending`, and so does the duty until the
-crossed corners are run again with the 1.3 pF unit.
+power and the dead time stay open in `signoff/pending`, and so does the duty, which the
+crossed corners still miss (46.4% at sf_cold).
 
 ## Real-number model
 
@@ -399,16 +399,16 @@ crossings that the specification's ranges allow beyond the locked corners: slow 
 cold with fast passives, slow and hot with fast passives, fast at the low supply hot and
 cold, fast and hot with slow passives, the two skewed processes cold at the low supply,
 and slow and cold at the high supply (`make crossed`, `bench/crossed.toml`, recorded in
-`doc/crossed_corners.csv`, at commit ef41c4e). Every block works at every crossing.
+`doc/crossed_corners.csv`, at commit c37d949). Every block works at every crossing.
 The input buffer settles in 8.7 to 16.4 ns with 87.8 degrees or more of loop phase
 margin, the divider leaves its illegal states within two carrier periods and keeps its
-phase steps within 1.01 ps, and the bank array gives 11.12 dBm or more against the
-9.23 dBm of array_pout (11.12 dBm or more on the extraction without the coupling inside
+phase steps within 1.01 ps, and the bank array gives 11.03 dBm or more against the
+9.23 dBm of array_pout (11.02 dBm or more on the extraction without the coupling inside
 each MIM). Only the plan's block targets that the locked corners miss already are
 missed here too: the mux dead time reaches 67.3 ps on the falling gap with fast
 passives at ss_hot and falls to 13.6 ps on the rising gap at ss_cold on the high
-supply (16.9 ps at ff_hot with slow passives), and the driver's Fc duty spans 46.2 to
-49.3% (46.2% at sf_cold). Both stay open in `signoff/pending`, and no crossing is kept
+supply (16.9 ps at ff_hot with slow passives), and the driver's Fc duty spans 46.4 to
+49.5% (46.4% at sf_cold). Both stay open in `signoff/pending`, and no crossing is kept
 as a row of its own.
 
 ## Getting started
