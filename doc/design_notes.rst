@@ -667,9 +667,9 @@ to 20 ps from 60 ns on. At ss_cold, at commit ef41c4e, the run with the bound to
 347 CPU s with other simulations on the machine, and the same deck with the 20 ps cap
 throughout took 365 s on a nearly idle machine; every printed figure agreed within
 0.0002 V of excursion, 0.0001 dB of output, 0.0001 points of efficiency and 1.0 mV of
-burst, and the spurs below -54 dBc within 0.16 dB. Raising pd at 104 ns instead of
-107.5 ns, with the run ending as much sooner, moved the printed efficiency by 0.72
-points and a spur by 11 dB, so it is not used.
+burst, and the spurs below -54 dBc within 0.16 dB. A wake-up run with pd raised at
+104 ns instead of 107.5 ns moved the printed efficiency by 0.72 points and a spur by
+11 dB, so it is not used.
 
 The sweep scaled from 2.0 pF after the array had 1.45 pF units
 --------------------------------------------------------------

@@ -171,9 +171,9 @@ found there and how each is covered now.
        machine state, 139.5 at e91466a and 137.6 at 062dfa5, 144.2 at a065059
        and 144.1 at 5fba7c8 with the model, the sequencer's benches and flow and
        all four faults, all on eight cores. At commit c37d949 the run took 92.6 CPU
-       minutes held to two cores, as on CI's machines, and 137.5 on eight cores, within
-       the 125 that leave room for the 2Fc/3 mode's bench and below the 110 once aimed
-       at.
+       minutes held to two cores, as on CI's machines, within the 125 that leave room
+       for the 2Fc/3 mode's bench and below the 110 once aimed at; on eight cores it
+       took 137.5, and 120.0 at ed0f828 with the same circuits.
    * - L2
      - Mixed code: held Fc/3 plates reach 2.30 and -0.35 V in steady state at
        ff_hot, and runts after every enable take a plate to -0.57 V at tt.

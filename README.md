@@ -118,8 +118,8 @@ the bench's runs in one CI run.
 
 The peak output with the extracted array is 15.26 dBm at ss_cold, 1.26 dB above the
 specification's 14 dBm and above the project's 15 dBm (row pout_goal), and the Fc/3
-efficiency 22.95% at ss_hot, 7.95 points above its 15% (the clean-clone CI run at commit c37d949). The spur and bank rows
-are judged on five mismatch samples at each corner, and the fc3 bench also runs once
+efficiency 22.95% at ss_hot, 7.95 points above its 15% (the clean-clone CI run at
+commit c37d949). The spur and bank rows are judged on five mismatch samples at each corner, and the fc3 bench also runs once
 without mismatch. At peak the third carrier harmonic reaches the load 12.9 to 40.6 dB
 below the carrier over the corners (harm3_dbc of the peak bench), because the combiner
 passes 3Fc. The radio's harmonic filter is outside this IP.
@@ -336,7 +336,8 @@ are in the results table above.
 
 The mux figure is from `signoff sim signoff/txpa.toml driver_fc --corner tt` at commits
 7618461 and 0c4a433 (the same 0.258 mW with either unit), the buffer and divider figures
-from inbuf_start in the clean-clone run at 5fba7c8. The fixed blocks are 1.3 mW over their first-cut share. The mux was redrawn
+(pbuf_mw and pdiv_mw of inbuf_start at tt) from the two-core clean-clone run at c37d949.
+The fixed blocks are 1.3 mW over their first-cut share. The mux was redrawn
 with 39 devices instead of 42 and draws 0.258 mW a cell at Fc against 0.364 (design
 notes); the rest of the 4 mW would leave about 0.15 mW a mux, and the 2Fc/3 mode gives
 every mux a third input, so it stays open until that mux is drawn. The mux dead time
@@ -406,11 +407,11 @@ The input buffer settles in 8.7 to 16.4 ns with 87.8 degrees or more of loop pha
 margin, the divider leaves its illegal states within two carrier periods and keeps its
 phase steps within 1.01 ps, and the bank array gives 11.03 dBm or more against the
 9.23 dBm of array_pout (11.02 dBm or more on the extraction without the coupling inside
-each MIM). Only the plan's block targets that the locked corners miss already are
-missed here too: the mux dead time reaches 67.3 ps on the falling gap with fast
+each MIM). The plan's block targets missed here are the two that the driver and mux
+already come near at the locked corners: the mux dead time reaches 67.3 ps on the falling gap with fast
 passives at ss_hot and falls to 13.6 ps on the rising gap at ss_cold on the high
-supply (16.9 ps at ff_hot with slow passives), and the driver's Fc duty spans 46.4 to
-49.5% (46.4% at sf_cold). Both stay open in `signoff/pending`, and no crossing is kept
+supply (16.9 ps at ff_hot with slow passives), and the driver's Fc duty, within 48 to
+52% at the locked corners, spans 46.4 to 49.5% here (46.4% at sf_cold). Both stay open in `signoff/pending`, and no crossing is kept
 as a row of its own.
 
 ## Getting started
@@ -470,7 +471,7 @@ a065059, 5fba7c8 and c37d949 each was caught.
 | ref_clk | input | 50 MHz reference clock |
 | pd | input | power-down, active high, asynchronous |
 | mode[7:0] | input | mode[2p+1:2p] sets position p: 00 off, 01 Fc, 10 Fc/3, 11 off; synchronous to ref_clk |
-| txo0, txo1, txo2 | output | bank outputs to the three primaries; they swing up to 3.4 V either side of vss at peak at ff_hot, so their pads need clamps that stay off in that range (datasheet, Pins) |
+| txo0, txo1, txo2 | output | bank outputs to the three primaries; they swing from -3.36 to +3.54 V against vss at peak at ff_hot (extracted array, clean-clone CI run at c37d949), so their pads need clamps that stay off in that range (datasheet, Pins) |
 | rtn0, rtn1, rtn2 | return | the other end of each primary, joined on chip to the array's vss through a 20 um by 40 um met5 strap, so that each bank's RF current closes beside its txo pin and not through the macro's vss lead |
 | ready | output | high while the drivers are enabled with the current code |
 

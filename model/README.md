@@ -287,7 +287,8 @@ at Fc/3 against 10.7 mA. Today's combiner of 2.0 pF units and 3.8 nH primaries r
 at ss_cold, 17.4% at Fc/3 and 26.0% at 2Fc/3 at ss_hot in that sweep. A lower load raises
 the output and the supply power together, and 13 ohm misses the supply target at tt.
 
-`make combiner-sweep` on the 1.3 pF array (characterised at commit 0c4a433,
+The sweep on the 1.3 pF array (`model/combiner_sweep.py` with the arguments of `make
+combiner-sweep` but seven model runs at once, characterised at commit 0c4a433,
 `doc/combiner_sweep.csv`) reads the choice within 0.01 dB and 0.1 points of the sweep that chose
 it: 15.04 dBm at ss_cold, 116.2 mW at tt, 23.1% at Fc/3 and 33.47% with all cells at 2Fc/3 at
 ss_hot at worst (34.78% at ss_cold, 39.34% at tt), so every model target is met. The model
