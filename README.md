@@ -147,11 +147,14 @@ leave room for the 2Fc/3 mode's bench within the project's 150. The same commit 
 eight cores took 137.5 CPU minutes (8,250 s) and 20.9 minutes: with eight simulations at
 once each one takes more CPU time, as a bench's runs here have before (repeats differed
 by up to 30% on a shared machine, design notes), so the 2-core figure is the one that
-CI's machines see; the earlier rows of the table below were measured on eight cores. A
-later eight-core run of the same circuits (commit ed0f828, records and documents only)
-took 120.0 CPU minutes, so the eight-core figure moves by more than 10% from run to run.
-The two runs agree in every figure but four of the wake-up bench, which moved in their
-fourth digit (turnon_wake 0.2854 against 0.2856 V, burst 35.7 mV in both). A model bench
+CI's machines see; the earlier rows of the table below were measured on eight cores.
+Later eight-core runs of the same circuits (commits ed0f828 and de883da, records and
+documents only) took 120.0 and 128.1 CPU minutes, so the eight-core figure moves by more
+than 10% from run to run. The runs agree in every figure but four of the wake-up bench.
+Magic's extraction of the array differs between clean clones in the seventh digit of a
+few capacitances, and the wake-up run's turn-on follows it: turnon_wake read 0.2854,
+0.2856 and 0.2929 V in the runs at c37d949 (eight and two cores) and de883da, against
+its 0.3 V, and burst 35.7, 35.7 and 35.3 mV. A model bench
 run alone at tt took 113 CPU s, against 105 s at commit 91f6f6b before the model's
 supply stretch.
 
