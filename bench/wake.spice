@@ -6,9 +6,9 @@ daybreak_txpa macro, wake-up and power-down with the sequencer acting
 .include bench/static_mode.spice
 vsup vsrc 0 {vdd}
 
-* pd falls at 2 ns, 0.5 ns after a ref_clk edge, the worst alignment. ref_clk
-* stops low after its fifth pulse, whose edge enters RUN, and pd rises again at
-* 108 ns, 16 ns after ref_clk has stopped.
+* pd falls at 2 ns, 0.5 ns after a ref_clk edge. ref_clk stops low after its
+* fifth pulse, whose edge enters RUN, and pd rises again at 108 ns, 16 ns after
+* ref_clk has stopped.
 vpd pd_s 0 pwl(0 {vdd} 1.5n {vdd} 2.5n 0 107.5n 0 108.5n {vdd})
 vref ref_s 0 pulse(0 {vdd} 1n 1n 1n {tref/2-1n} {tref} 5)
 

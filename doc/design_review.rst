@@ -407,3 +407,9 @@ and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built ye
      - ``driver_fc`` at tt (mux power, outside CI), rows shsmux_dead_rise and
        shsmux_dead_fall; row swing_fc3, 0.231 V at ss_cold, open in
        ``signoff/pending``.
+   * - N11
+     - Documents called pd 0.5 ns after a ref_clk edge the worst alignment; a ref_clk
+       edge during the delay chain's reset is lost, adding up to 20 ns.
+     - low
+     - Statements narrowed to that alignment.
+     - Row wake, at that alignment only.

@@ -37,9 +37,10 @@ module txpa_seq #(
   // awake only biases the buffer, lets the divider's clamps go and holds the
   // bottom plates at vss, and the divider stays in reset until DIV, so awake
   // rises as soon as pd falls. The buffer then settles through the synchroniser:
-  // DIV comes on the third ref_clk edge after pd's release, at least 40 ns
-  // later, against the buffer's 17.5 ns at worst. awake falls only once the
-  // delay chain has passed pd, after drv_en, with div_rst_n.
+  // DIV comes on the third ref_clk edge after the delay chain has passed pd's
+  // release, at least 40 ns after pd falls, against the buffer's 17.5 ns at
+  // worst. awake falls only once the delay chain has passed pd, after drv_en,
+  // with div_rst_n.
   assign awake = div_rst_n | ~pd;
 
   // Bleed the bottom plates down while the divider is held

@@ -482,9 +482,11 @@ A code gives the carrier amplitude (n_Fc + n_Fc3/3)/4 of full scale. When pd fal
 `awake` rises at once and the input buffer settles while pd passes the sequencer's
 two-flop synchroniser; the sequencer then releases the divider ring and its retimers
 together, each synchronised on its own clock edge inside the divider, and raises
-`drv_en` one reference cycle later, 80 ns after pd falls at the worst alignment. In
-power-down the bottom plates float up to vdd. From pd's release until the divider
-runs, the sequencer's `bleed` output turns on a small NMOS (2 um by 1 um) on every
+`drv_en` one reference cycle later: 80 ns after pd falls when pd falls 0.5 ns after a
+ref_clk edge, as in the wake bench, and up to one reference cycle later at other
+alignments, because the flops stay in reset until pd's release has passed the delay
+chain. In power-down the bottom plates float up to vdd. From pd's release until the
+divider runs, the sequencer's `bleed` output turns on a small NMOS (2 um by 1 um) on every
 plate, which brings the twelve plates down over about 12 ns, slowly enough that the
 series-resonant combiner hardly passes the step; the muxes' `hold` input, driven by
 `div_rst_n`, keeps both final devices off until then, and the final NMOS takes each
