@@ -413,3 +413,12 @@ and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built ye
      - low
      - Statements narrowed to that alignment.
      - Row wake, at that alignment only.
+   * - N12
+     - Magic's extraction differed between runs in the seventh digit of a few
+       capacitances, and turnon_wake at ss_cold followed it from 0.285 to 0.303 V, so
+       CI's verdict on the row changed with nothing changed in the design.
+     - medium
+     - The merged extraction writes wiring capacitance to four significant digits and
+       repeats; the turn-on ramp of N6 would give the row margin.
+     - Row turnon_wake, 0.2856 V at ss_cold with the rounding (wake bench at commit
+       6851983); no bench checks that the extraction repeats.

@@ -29,6 +29,14 @@ def logical_lines(path):
         yield pending
 
 
+def femto(text):
+    """A capacitance to four significant digits, in fF as Magic writes it"""
+    value = float(f"{number(text) * 1e15:.4g}")
+    if value == 0:
+        return "0"
+    return f"{value:.5f}".rstrip("0").rstrip(".") + "f"
+
+
 def subckt_ports(path, name):
     for line in logical_lines(path):
         words = line.split()
@@ -107,8 +115,14 @@ def main():
         rest = [p for p in parts if not p[0].upper().startswith(("X", "C"))]
         for index, part in enumerate(mims):
             out.write(" ".join([f"XC{index}"] + part[1:]) + "\n")
+        # Round the wiring to four significant digits, because Magic sums a
+        # net's capacitance in an order that follows the process's addresses:
+        # the last digit of a few values changes from run to run (84.25192 and
+        # 84.25193 fF on one plate), and the wake-up bench's turn-on figure
+        # follows it. Four digits err by 0.05% at most, far inside the
+        # extraction's own error.
         for index, part in enumerate(wires):
-            out.write(" ".join([f"C{index}", min(part[1:3]), max(part[1:3])] + part[3:]) + "\n")
+            out.write(" ".join([f"C{index}", min(part[1:3]), max(part[1:3]), femto(part[3])] + part[4:]) + "\n")
         for part in rest:
             out.write(" ".join(part) + "\n")
         out.write(f".ends {args.cell}\n")

@@ -151,10 +151,12 @@ CI's machines see; the earlier rows of the table below were measured on eight co
 Later eight-core runs of the same circuits (commits ed0f828 and de883da, records and
 documents only) took 120.0 and 128.1 CPU minutes, so the eight-core figure moves by more
 than 10% from run to run. The runs agree in every figure but four of the wake-up bench.
-Magic's extraction of the array differs between clean clones in the seventh digit of a
-few capacitances, and the wake-up run's turn-on follows it: turnon_wake read 0.2854,
-0.2856 and 0.2929 V in the runs at c37d949 (eight and two cores) and de883da, against
-its 0.3 V, and burst 35.7, 35.7 and 35.3 mV. A model bench
+Magic's extraction of the array differed between runs in the seventh digit of a few
+capacitances, and the wake-up run's turn-on followed it: turnon_wake read 0.2854,
+0.2856, 0.2929 and 0.3032 V in the runs at c37d949 (eight and two cores), de883da and
+6851983 (two cores, where it failed its 0.3 V), and burst 35.7, 35.7, 35.3 and 35.3 mV.
+The merged extraction now writes wiring capacitance to four significant digits, and
+repeats (design notes). A model bench
 run alone at tt took 113 CPU s, against 105 s at commit 91f6f6b before the model's
 supply stretch.
 

@@ -203,7 +203,9 @@ output turns on a 2 um by 1 um NMOS on every plate, which takes them down over a
 released. The load's peak voltage from pd's release until `drv_en` rises is 32 to
 36 mV over the four corners (row burst, limit 0.1 V), against 1.37 V at tt when one
 edge of `awake` pulled all twelve plates down at once. The first periods after the
-enable overshoot the macro's rails by up to 0.29 V (ss_cold, row turnon_wake). With
+enable overshoot the macro's rails by up to 0.29 V (ss_cold, row turnon_wake), a
+figure that moved between 0.285 and 0.303 V when a few extracted capacitances changed
+in their seventh digit (design notes), so the row has no margin to speak of. With
 all cells at Fc or all at Fc/3 the turn-on overshoot is larger, up to 0.47 and 0.75 V
 at ss_cold (rows turnon_peak and turnon_fc3, open in signoff/pending). The figures of
 this paragraph are from the clean-clone CI run at commit c37d949 (extracted
