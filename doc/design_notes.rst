@@ -701,18 +701,18 @@ the 1.3 pF units give 15.26 dBm at ss_cold (15.32 with 1.45 pF), 123.9 mW at tt 
 cells at 2Fc/3 at ss_hot, so the model's 2Fc/3 target is met (``model/README.md``).
 
 The extraction did not repeat, and turnon_wake followed it
----------------------------------------------------------
+----------------------------------------------------------
 Magic sums a net's capacitance in an order that follows the process's addresses, so two
 extractions of the same GDS differ in the last printed digit of a few capacitances
-(84.25192 against 84.25193 fF on one plate). Six runs here gave five different netlists,
-and the same extraction run with address randomisation off (``setarch -R``) repeated only
-while the environment stayed the same. The wake-up run's turn-on follows those digits:
+(84.25192 against 84.25193 fF on one plate). Six extractions of one GDS here gave six
+different raw netlists, and the same extraction run with address randomisation off
+(``setarch -R``) repeated only while the environment stayed the same. The wake-up run's turn-on follows those digits:
 turnon_wake read 0.2854, 0.2856, 0.2929 and 0.3032 V at ss_cold in four clean-clone CI
 runs of the circuits of commit c37d949 (c37d949 on eight and on two cores, de883da, and
 6851983 on two cores), so the last run failed the 0.3 V row with nothing changed in the
 design. ``layout/merge_fingers.py`` now writes each wiring capacitance to four
 significant digits (0.05% at most), and the six extractions above give one netlist. With
 it the wake-up bench reads 0.2856 V at ss_cold (``signoff sim signoff/txpa.toml wake
---corner ss_cold`` at commit 6851983 with the rounding). The row passes, but by less than
+--corner ss_cold`` on the tree of commit 6bc790e). The row passes, but by less than
 the spread that a change of one part in ten million in a few capacitances makes; the
 turn-on ramp of row turnon_peak is the fix that would give it margin.

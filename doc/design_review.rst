@@ -420,5 +420,5 @@ and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built ye
      - medium
      - The merged extraction writes wiring capacitance to four significant digits and
        repeats; the turn-on ramp of N6 would give the row margin.
-     - Row turnon_wake, 0.2856 V at ss_cold with the rounding (wake bench at commit
-       6851983); no bench checks that the extraction repeats.
+     - Row turnon_wake, 0.2856 V at ss_cold with the rounding (wake bench on the tree
+       of commit 6bc790e); no bench checks that the extraction repeats.
