@@ -173,7 +173,8 @@ found there and how each is covered now.
        all four faults, all on eight cores. At commit c37d949 the run took 92.6 CPU
        minutes held to two cores, as on CI's machines, within the 125 that leave room
        for the 2Fc/3 mode's bench and below the 110 once aimed at; on eight cores it
-       took 137.5, and 120.0 at ed0f828 with the same circuits.
+       took 137.5, and 120.0 at ed0f828 with the same circuits. Held to two cores
+       again at 9f52752, with the same circuits, it took 113.5.
    * - L2
      - Mixed code: held Fc/3 plates reach 2.30 and -0.35 V in steady state at
        ff_hot, and runts after every enable take a plate to -0.57 V at tt.
@@ -373,7 +374,7 @@ and the 2Fc/3 parts of N5 and N7 belong to the 2Fc/3 mode, which is not built ye
      - The return path first; the ramp was tried on the bench only and is not built,
        for its CPU.
      - The clean-clone CI run's CPU time (``doc/cputime.csv``): 92.6 CPU minutes at
-       commit c37d949 on two cores; the design notes.
+       commit c37d949 and 113.5 at 9f52752 on two cores; the design notes.
    * - N7
      - txo swings 2.05 V either way at tt and 2.37 V at ff_hot at peak, and further
        with the circulating currents of the 2Fc/3 mode or a lower load line.

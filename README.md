@@ -35,7 +35,7 @@ over the corners and mismatch samples of one run. Rows that are not met are also
 listed, with their reason, in `signoff/pending`.
 
 <!-- results: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit c37d949, held to two cores; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
+Written by tools/results.py from the clean-clone run of CI=true bash .ci/run at commit 9f52752, held to two cores; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
 'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the
 extracted bank array in all three bank positions with every other block on the schematic, the
 block benches are on the schematic, and array_pout is the extracted array alone. model_peak
@@ -60,7 +60,7 @@ the seq rows come from the sequencer's RTL, its gate netlist and its routed layo
 | function | wake.pout_dbm | >= 10 | 12.33 dBm | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
 | inbuf_start | inbuf_start.settle_ns | <= 40 | 16.39 ns | ss_hot | schematic | 4 | pass |
 | inbuf_loop | inbuf_loop.pm_deg | >= 60 | 88.68 deg | ss_cold | schematic | 4 | pass |
-| model_peak | model.error_db | <= 0.5 | 0.3589 dB | ss_hot | model against extracted txpa_array, rest schematic | 4 | pass |
+| model_peak | model.error_db | <= 0.5 | 0.359 dB | ss_hot | model against extracted txpa_array, rest schematic | 4 | pass |
 | model_sfdr | sfdr.error_db | <= 0.5 | 0.0151 dB | tt | model | 1 | pass |
 | seq_bench | seq_bench.failures | <= 0 | 0 | tt | RTL, model as plant | 1 | pass |
 | seq_reset | seq_reset.unknown_outputs | <= 0 | 0 | tt | gate netlist | 1 | pass |
@@ -71,21 +71,21 @@ the seq rows come from the sequencer's RTL, its gate netlist and its routed layo
 | eff_peak_goal | peak.eff_pct | >= 33 | 41.34 % | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
 | pdc_peak_goal | peak.pdc_mw | <= 130 | 123.9 mW | tt | extracted txpa_array, rest schematic | 1 | pass |
 | eff_fc3_goal | fc3.eff_pct | >= 17 | 22.95 % | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
-| bank_fc3 | fc3.bank_dbc | <= -30 | -33.46 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | pass |
+| bank_fc3 | fc3.bank_dbc | <= -30 | -33.45 dBc | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | pass |
 | bank_mixed | mixed.bank_dbc | <= -30 | -37.8 dBc | ss_cold sample 2 | extracted txpa_array, rest schematic | 20 | pass |
 | h3_fc3 | fc3.h3_ratio | >= 0.3 and <= 0.36 | 0.3333 | tt | extracted txpa_array, rest schematic | 4 | pass |
 | h3_wake | wake.h3_ratio | >= 0.3 and <= 0.36 | 0.3332 | tt | extracted txpa_array, rest schematic | 4 | pass |
-| pd_noclk | wake.awake_off_v | <= 0.1 | 0.002547 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
-| pd_order | wake.pd_order_ns | >= 2 | 3.501 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_noclk | wake.awake_off_v | <= 0.1 | 0.002602 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
+| pd_order | wake.pd_order_ns | >= 2 | 3.498 ns | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
 | pd_powerup | pd_ramp.awake_end_v | <= 0.1 | 0.003676 V | ff_hot | extracted txpa_array, rest schematic | 4 | pass |
 | h3_mixed | mixed.h3_ratio | >= 0.3 and <= 0.36 | 0.3218 | ss_cold sample 2 | extracted txpa_array, rest schematic | 20 | pass |
 | swing_fc3 | fc3.past_v | <= 0.2 | 0.2313 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
-| swing_mixed | mixed.past_v | <= 0.2 | 0.1801 V | ff_hot sample 4 | extracted txpa_array, rest schematic | 20 | pass |
+| swing_mixed | mixed.past_v | <= 0.2 | 0.18 V | ff_hot sample 4 | extracted txpa_array, rest schematic | 20 | pass |
 | turnon_mixed | mixed.turnon_past_v | <= 0.3 | 0.4764 V | tt sample 4 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
 | turnon_wake | wake.turnon_past_v | <= 0.3 | 0.2856 V | ss_cold | extracted txpa_array, rest schematic | 4 | pass |
 | turnon_peak | peak.turnon_past_v | <= 0.3 | 0.4737 V | ss_cold | extracted txpa_array, rest schematic | 4 | open, in signoff/pending |
 | turnon_fc3 | fc3.turnon_past_v | <= 0.3 | 0.7527 V | ss_cold sample 3 | extracted txpa_array, rest schematic | 20 | open, in signoff/pending |
-| burst | wake.burst_v | <= 0.1 | 0.03568 V | tt | extracted txpa_array, rest schematic | 4 | pass |
+| burst | wake.burst_v | <= 0.1 | 0.03562 V | tt | extracted txpa_array, rest schematic | 4 | pass |
 | ripple_peak | peak.ripple_mv | <= 100 | 81.66 mV | ss_hot | extracted txpa_array, rest schematic | 4 | pass |
 | phase_step | div3_phase.phase_step_ps | <= 2 | 0.881 ps | ss_hot | schematic | 4 | pass |
 | shsmux_dead_rise | shsmux_deadtime.dead_rise_ps | >= 10 | 18.06 ps | ff_hot | schematic | 4 | pass |
@@ -150,7 +150,13 @@ by up to 30% on a shared machine, design notes), so the 2-core figure is the one
 CI's machines see; the earlier rows of the table below were measured on eight cores.
 Later eight-core runs of the same circuits (commits ed0f828 and de883da, records and
 documents only) took 120.0 and 128.1 CPU minutes, so the eight-core figure moves by more
-than 10% from run to run. The runs agree in every figure but four of the wake-up bench.
+than 10% from run to run. Those runs agree in every figure but four of the wake-up bench.
+The clean-clone run at commit 9f52752, whose figures the results above are, held to
+two cores in the same way, took 113.5 CPU minutes (6,811 s) and 58.2 minutes, both
+configurations included, against 92.6 at c37d949, though its circuits differ from
+c37d949's only in the rounded extraction below; a run at 6851983 on two cores took 112.8
+CPU minutes for `signoff/txpa.toml` alone. So the two-core figure too moves by about a
+fifth between runs here, and 113.5 is the one taken as CI's now.
 Magic's extraction of the array differed between runs in the seventh digit of a few
 capacitances, and the wake-up run's turn-on followed it: turnon_wake read 0.2854,
 0.2856, 0.2929 and 0.3032 V in the runs at c37d949 (eight and two cores), de883da and
@@ -178,6 +184,7 @@ on model_peak before `signoff/txpa_array.toml` ran.
 | commit 5fba7c8 | the macro decks share one fixture, the same circuits | 144.1 |
 | commit ee63f0a | return pins, bleed, new combiner and 1.45 pF unit, core release one period sooner, the power-down and div3_phase steps, the wake-up step bound | 119.8 (txpa only) |
 | commit c37d949 | the 39-device mux, the model's supply stretch, 1.3 pF units | 92.6 on two cores, 137.5 on eight |
+| commit 9f52752 | the merged extraction rounded to four significant digits, the same circuits | 113.5 on two cores |
 
 Each bench's runs and CPU budget are in `doc/cpubudget.csv`, whose budgets were set
 against the 150-minute limit and have not been revised for 125, and `doc/cputime.csv`

@@ -82,7 +82,7 @@ array in every bank position, the rest on the schematic), schematic, model, or t
 sequencer's RTL, gate netlist or routed layout.
 
 <!-- rows: begin -->
-Written by tools/results.py from the clean-clone run of bash .ci/run at commit c37d949, held to two cores.
+Written by tools/results.py from the clean-clone run of CI=true bash .ci/run at commit 9f52752, held to two cores.
 
 | row | limit | worst | corner | margin | view | status |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Written by tools/results.py from the clean-clone run of bash .ci/run at commit c
 | function | >= 10 dBm | 12.33 dBm | ss_cold | +2.33 dBm | extracted txpa_array, rest schematic | pass |
 | inbuf_start | <= 40 ns | 16.39 ns | ss_hot | +23.6 ns | schematic | pass |
 | inbuf_loop | >= 60 deg | 88.68 deg | ss_cold | +28.7 deg | schematic | pass |
-| model_peak | <= 0.5 dB | 0.3589 dB | ss_hot | +0.141 dB | model against extracted txpa_array, rest schematic | pass |
+| model_peak | <= 0.5 dB | 0.359 dB | ss_hot | +0.141 dB | model against extracted txpa_array, rest schematic | pass |
 | model_sfdr | <= 0.5 dB | 0.0151 dB | tt | +0.485 dB | model | pass |
 | seq_bench | <= 0  | 0 | tt | +0 | RTL, model as plant | pass |
 | seq_reset | <= 0  | 0 | tt | +0 | gate netlist | pass |
@@ -112,21 +112,21 @@ Written by tools/results.py from the clean-clone run of bash .ci/run at commit c
 | eff_peak_goal | >= 33 % | 41.34 % | ss_cold | +8.34 % | extracted txpa_array, rest schematic | pass |
 | pdc_peak_goal | <= 130 mW | 123.9 mW | tt | +6.06 mW | extracted txpa_array, rest schematic | pass |
 | eff_fc3_goal | >= 17 % | 22.95 % | ss_hot | +5.95 % | extracted txpa_array, rest schematic | pass |
-| bank_fc3 | <= -30 dBc | -33.46 dBc | ss_cold sample 3 | +3.46 dBc | extracted txpa_array, rest schematic | pass |
+| bank_fc3 | <= -30 dBc | -33.45 dBc | ss_cold sample 3 | +3.45 dBc | extracted txpa_array, rest schematic | pass |
 | bank_mixed | <= -30 dBc | -37.8 dBc | ss_cold sample 2 | +7.8 dBc | extracted txpa_array, rest schematic | pass |
 | h3_fc3 | >= 0.3 and <= 0.36  | 0.3333 | tt | +0.0267 | extracted txpa_array, rest schematic | pass |
 | h3_wake | >= 0.3 and <= 0.36  | 0.3332 | tt | +0.0268 | extracted txpa_array, rest schematic | pass |
-| pd_noclk | <= 0.1 V | 0.002547 V | ff_hot | +0.0975 V | extracted txpa_array, rest schematic | pass |
-| pd_order | >= 2 ns | 3.501 ns | ff_hot | +1.5 ns | extracted txpa_array, rest schematic | pass |
+| pd_noclk | <= 0.1 V | 0.002602 V | ff_hot | +0.0974 V | extracted txpa_array, rest schematic | pass |
+| pd_order | >= 2 ns | 3.498 ns | ff_hot | +1.5 ns | extracted txpa_array, rest schematic | pass |
 | pd_powerup | <= 0.1 V | 0.003676 V | ff_hot | +0.0963 V | extracted txpa_array, rest schematic | pass |
 | h3_mixed | >= 0.3 and <= 0.36  | 0.3218 | ss_cold sample 2 | +0.0218 | extracted txpa_array, rest schematic | pass |
 | swing_fc3 | <= 0.2 V | 0.2313 V | ss_cold | -0.0313 V | extracted txpa_array, rest schematic | open, in signoff/pending |
-| swing_mixed | <= 0.2 V | 0.1801 V | ff_hot sample 4 | +0.0199 V | extracted txpa_array, rest schematic | pass |
+| swing_mixed | <= 0.2 V | 0.18 V | ff_hot sample 4 | +0.02 V | extracted txpa_array, rest schematic | pass |
 | turnon_mixed | <= 0.3 V | 0.4764 V | tt sample 4 | -0.176 V | extracted txpa_array, rest schematic | open, in signoff/pending |
 | turnon_wake | <= 0.3 V | 0.2856 V | ss_cold | +0.0144 V | extracted txpa_array, rest schematic | pass |
 | turnon_peak | <= 0.3 V | 0.4737 V | ss_cold | -0.174 V | extracted txpa_array, rest schematic | open, in signoff/pending |
 | turnon_fc3 | <= 0.3 V | 0.7527 V | ss_cold sample 3 | -0.453 V | extracted txpa_array, rest schematic | open, in signoff/pending |
-| burst | <= 0.1 V | 0.03568 V | tt | +0.0643 V | extracted txpa_array, rest schematic | pass |
+| burst | <= 0.1 V | 0.03562 V | tt | +0.0644 V | extracted txpa_array, rest schematic | pass |
 | ripple_peak | <= 100 mV | 81.66 mV | ss_hot | +18.3 mV | extracted txpa_array, rest schematic | pass |
 | phase_step | <= 2 ps | 0.881 ps | ss_hot | +1.12 ps | schematic | pass |
 | shsmux_dead_rise | >= 10 ps | 18.06 ps | ff_hot | +8.06 ps | schematic | pass |
