@@ -706,8 +706,8 @@ Magic sums a net's capacitance in an order that follows the process's addresses,
 extractions of the same GDS differ in the last printed digit of a few capacitances
 (84.25192 against 84.25193 fF on one plate). Six extractions of one GDS here gave six
 different raw netlists, and the same extraction run with address randomisation off
-(``setarch -R``) repeated only while the environment stayed the same. The wake-up run's turn-on follows those digits:
-turnon_wake read 0.2854, 0.2856, 0.2929 and 0.3032 V at ss_cold in four clean-clone CI
+(``setarch -R``) repeated only while the environment stayed the same. The wake-up run's
+turn-on follows those digits: turnon_wake read 0.2854, 0.2856, 0.2929 and 0.3032 V at ss_cold in four clean-clone CI
 runs of the circuits of commit c37d949 (c37d949 on eight and on two cores, de883da, and
 6851983 on two cores), so the last run failed the 0.3 V row with nothing changed in the
 design. ``layout/merge_fingers.py`` now writes each wiring capacitance to four

@@ -151,8 +151,8 @@ CI's machines see; the earlier rows of the table below were measured on eight co
 Later eight-core runs of the same circuits (commits ed0f828 and de883da, records and
 documents only) took 120.0 and 128.1 CPU minutes, so the eight-core figure moves by more
 than 10% from run to run. Those runs agree in every figure but four of the wake-up bench.
-The clean-clone run at commit 9f52752, whose figures the results above are, held to
-two cores in the same way, took 113.5 CPU minutes (6,811 s) and 58.2 minutes, both
+The clean-clone run at commit 9f52752, which made the results above, held to two
+cores in the same way, took 113.5 CPU minutes (6,811 s) and 58.2 minutes, both
 configurations included, against 92.6 at c37d949, though its circuits differ from
 c37d949's only in the rounded extraction below; a run at 6851983 on two cores took 112.8
 CPU minutes for `signoff/txpa.toml` alone. So the two-core figure too moves by about a

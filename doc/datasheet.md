@@ -194,8 +194,8 @@ and raises `drv_en` on the fourth, and each bank starts on the second fall of it
 phase after that. The output is within 0.5 dB of its final level and the bank phases
 within 5 degrees of 120 91.8 to 92.9 ns after pd's release (row wake, limit 250 ns),
 with pd released 0.5 ns after a rising edge of ref_clk. A ref_clk edge that comes while
-pd's release is still passing the 22-cell delay chain is lost, so at other alignments the
-wake-up can take up to one reference cycle (20 ns) longer. The
+pd's release is still passing the chain is lost, so at other alignments the wake-up can
+take up to one reference cycle (20 ns) longer. The
 bottom plates, which float up to vdd in power-down, are brought down before the
 drivers start: from pd's release until the divider runs, the sequencer's `bleed`
 output turns on a 2 um by 1 um NMOS on every plate, which takes them down over about
