@@ -35,7 +35,7 @@ over the corners and mismatch samples of one run. Rows that are not met are also
 listed, with their reason, in `signoff/pending`.
 
 <!-- results: begin -->
-Written by tools/results.py from the clean-clone run of CI=true bash .ci/run at commit 9f52752, held to two cores; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
+Written by tools/results.py from the clean-clone run of CI=true bash .ci/run at commit 2d58a04, held to two cores; verdicts of that run: txpa: SIGNOFF OPEN; txpa_array: SIGNOFF PASS.
 'view' is the netlist that signoff simulated for the row. The whole-circuit benches simulate the
 extracted bank array in all three bank positions with every other block on the schematic, the
 block benches are on the schematic, and array_pout is the extracted array alone. model_peak
@@ -155,8 +155,10 @@ The clean-clone run at commit 9f52752, which made the results above, held to two
 cores in the same way, took 113.5 CPU minutes (6,811 s) and 58.2 minutes, both
 configurations included, against 92.6 at c37d949, though its circuits differ from
 c37d949's only in the rounded extraction below; a run at 6851983 on two cores took 112.8
-CPU minutes for `signoff/txpa.toml` alone. So the two-core figure too moves by about a
-fifth between runs here, and 113.5 is the one taken as CI's now.
+CPU minutes for `signoff/txpa.toml` alone, and one at 2d58a04 (documents only since
+9f52752, every figure of the results the same) took 107.4 CPU minutes (6,444 s) and
+55.1 minutes. So the two-core figure too moves by about a fifth between runs here, and
+113.5, the highest of the three, is the one taken as CI's now.
 Magic's extraction of the array differed between runs in the seventh digit of a few
 capacitances, and the wake-up run's turn-on followed it: turnon_wake read 0.2854,
 0.2856, 0.2929 and 0.3032 V in the runs at c37d949 (eight and two cores), de883da and

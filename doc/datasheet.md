@@ -82,7 +82,7 @@ array in every bank position, the rest on the schematic), schematic, model, or t
 sequencer's RTL, gate netlist or routed layout.
 
 <!-- rows: begin -->
-Written by tools/results.py from the clean-clone run of CI=true bash .ci/run at commit 9f52752, held to two cores.
+Written by tools/results.py from the clean-clone run of CI=true bash .ci/run at commit 2d58a04, held to two cores.
 
 | row | limit | worst | corner | margin | view | status |
 |---|---|---|---|---|---|---|
