@@ -151,12 +151,12 @@ CI's machines see; the earlier rows of the table below were measured on eight co
 Later eight-core runs of the same circuits (commits ed0f828 and de883da, records and
 documents only) took 120.0 and 128.1 CPU minutes, so the eight-core figure moves by more
 than 10% from run to run. Those runs agree in every figure but four of the wake-up bench.
-The clean-clone run at commit 9f52752, held to two cores in the same way, took 113.5 CPU minutes (6,811 s) and 58.2 minutes, both
-configurations included, against 92.6 at c37d949, though its circuits differ from
-c37d949's only in the rounded extraction below; a run at 6851983 on two cores took 112.8
-CPU minutes for `signoff/txpa.toml` alone, and the one at 2d58a04 that made the results
-above (documents only since 9f52752, with the same figures) took 107.4 CPU minutes (6,444 s) and
-55.1 minutes. So the two-core figure too moves by about a fifth between runs here, and
+The clean-clone run at commit 9f52752, held to two cores in the same way, took 113.5
+CPU minutes (6,811 s) and 58.2 minutes, both configurations included, against 92.6 at
+c37d949, though its circuits differ from c37d949's only in the rounded extraction below;
+a run at 6851983 on two cores took 112.8 CPU minutes for `signoff/txpa.toml` alone, and
+the one at 2d58a04 that made the results above (documents only since 9f52752, with the
+same figures) took 107.4 CPU minutes (6,444 s) and 55.1 minutes. So the two-core figure too moves by about a fifth between runs here, and
 113.5, the highest of the three, is the one taken as CI's now.
 Magic's extraction of the array differed between runs in the seventh digit of a few
 capacitances, and the wake-up run's turn-on followed it: turnon_wake read 0.2854,
